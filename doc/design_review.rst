@@ -1,0 +1,226 @@
+Design review
+=============
+
+The plan for the library and the bootstrapped switch was examined for
+faults twice. In the first review, made before any design work, each
+reviewer had only the requirements, the plan and the locked limits,
+and looked for one kind of failure: ordinary operation, limits and
+mode changes, or the budgets. That work was done by reading and hand
+calculation, with a few ngspice probes of single ``nfet_01v8`` devices
+at ss (ten units of W = 2 um, L = 0.15 um in parallel). Each finding
+was checked against the plan and the kit's constants, and the plan was
+changed for each.
+The fixes are written into *localmatch-tiles architecture*, mainly in
+its sections The bootstrapped switch, Invariant checker and Benches.
+The second review found its cases by reading the plan and the
+specification, and nothing was simulated for it. Its cases are
+numbered S1 to S3.
+
+The last column gives the test or run that must show that the fix
+holds. A check that does not exist yet is named by its row in the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - At turn-on at tt with ``in`` = 1.7 V, ``MB`` lifts the floating
+       domain in about 0.3 ns. In that time the weak ``ML2`` can move
+       less than 20 fC into ``CK`` (25 fF), but 42 fC is needed. ``ctl``
+       falls 0.6 to 0.8 V behind ``bot``, so ``MT``, ``ML1`` and ``ML2``
+       see 2.2 to 2.4 V. The return step fails the same way in reverse.
+     - serious
+     - The kick stays fast and the domain moves are slowed to 1 to 3 ns.
+       ``ctl`` may lag the domain by at most 0.3 V.
+     - Schematic study and stress bench, which both print
+       ``v(top) - v(ctl)`` and ``v(ctl) - v(bot)`` at ``in`` = 1.8 V at
+       every corner. Pending: release1:study:topology,
+       bootswitch:spec:stress_max.
+   * - 2
+     - ``in`` steps to 1.8 V while ``out`` holds 0 V on 2 pF. ``bot``
+       (70 to 90 fF) rises about five times faster than ``out`` until
+       the body junction of ``MS`` to ``out`` conducts at 0.7 to 0.8 V.
+       ``gate - out`` then reaches about 2.5 V at ff_cold and 2.2 V at
+       ss_hot. The node table of the plan had no row for ``out``.
+     - serious
+     - ``out`` is added to the node table, and the slow domain rise
+       keeps ``bot`` at most 0.3 V ahead of ``out``.
+     - Stress bench case on 2 pF at ff_cold with ``in`` = 1.8 V and
+       ``out`` = 0 V, and the reverse, printing ``v(gate) - v(out)``.
+       Pending: release1:study:topology, bootswitch:spec:stress_max.
+   * - 3
+     - The plan allowed 0.3 V to remain on ``bot`` after ``MB`` stops
+       conducting at ``in`` = 1.8 V. ``MZ`` then holds 2.1 V from drain
+       to gate, source and body until ``hold`` rises. This is worst at
+       ss_cold, where ``MB`` has its highest threshold.
+     - serious
+     - The bump budget is 0.1 V at ``in`` = 1.8 V. A slow gate fall lets
+       a small ``MB`` drain the charge, and ``hold`` is delayed past it.
+       If ss_cold still fails, ``MZ`` gets a series nfet in a pocket of
+       its own.
+     - Bump estimate printed by the sizing script, and
+       ``v(bot) - v(in)`` printed by the stress bench at ss_cold.
+       Pending: release1:sizing, bootswitch:spec:stress_max.
+   * - 4
+     - At ss_cold, with ``MG`` at 2 um, ``MT`` at 5 um and ``CK`` of 20
+       to 30 fF, the kick takes ``ctl`` only to 0.92 to 1.09 V against a
+       threshold of about 0.82 V. ``MG`` needs 0.4 to 3.2 ns to turn the
+       switch off, so with ``hold`` 0.5 ns after ``kick``, ``MZ`` pulls
+       the domain down while ``MS`` and ``MB`` still conduct. The plan
+       also gave a wrong reason for the 0.5 ns bound, because ``bot``
+       floats once ``MB`` is off.
+     - serious
+     - ``CK`` is at least 2.4 times the other capacitance on ``ctl``,
+       which lifts ``ctl`` at least 0.4 V above the threshold at
+       ss_cold. ``MT`` and ``MG`` are kept small. The ``hold`` delay is
+       taken from the simulated turn-off at ss_cold and capped by the
+       hold gap at ff_hot with ``in`` near 0 V.
+     - Schematic study at ss_cold and ff_hot, printing the margin from
+       turn-off to the rise of ``hold`` at every corner. Pending:
+       release1:study:topology, release1:sizing.
+   * - 5
+     - At ss_hot with high capacitance, a quarter of a 0.6 pF boost
+       capacitor still gives k = 0.65 and 1.0 to 1.1 V of gate drive.
+       Ron is then 120 to 160 ohm with wiring, under the specification's
+       200 ohm. The largest spur stays near -84 dB because gate and body
+       still follow the input. Removing three quarters of the array's
+       units would also break its quadrant counts, so the tiler would
+       refuse the patched call and the run would crash instead of
+       catching the fault.
+     - serious
+     - ``CB`` is sized for area, stress and on-resistance margin only.
+       The sizing script prints the quarter case, and the fault is
+       planted as a unit capacitor of a quarter of the area so that the
+       array still tiles. If the chosen ``CB`` hides the fault, both
+       entries stand as listed misses with this analysis.
+     - Quarter case printed by the sizing script, and the ``[[fault]]``
+       entries boost_cap_quarter_ron and boost_cap_quarter_sfdr.
+       Pending: release1:sizing, release1:fault:boost_cap_quarter,
+       bootswitch:spec:ron_max, bootswitch:spec:sfdr_min.
+   * - 6
+     - Correct cells fail the quadrant and dummy rules: ``row`` tiles of
+       single-unit devices such as the clock generator, the block
+       itself, the lone ``MB``, ``MG`` and ``ML2`` in the switch
+       pockets, and MIM units. Geometry alone does not show which rules
+       apply. Extraction does not say which diffusion is the drain, so
+       classing units by gate and drain nets is ambiguous. A 20 um
+       switch of 2 um units has 10 units a side, which cannot be split
+       into quadrants.
+     - serious
+     - The tiler labels its claims (class, unit letters, matched net
+       pairs, ring type). The checker measures the geometry against
+       them and names the rules that do not apply. Units are classed by
+       gate net and the unordered pair of diffusion nets (MIM units by
+       plate nets). ``MB``, ``MG`` and ``ML2`` move to pockets of their
+       own, and unit counts are multiples of 4.
+     - In part. The tiler tests in ``tests/tiler_plan.test`` refuse a
+       unit count that is not a multiple of 4 (10 units a side) and
+       unequal quadrant counts, and the tiler writes its claim labels
+       into every tiled cell. The checker part is pending:
+       library:invariant:dummies, library:invariant:centroid,
+       library:invariant:ring.
+   * - 7
+     - ``AABBAABB`` over ``AABBAABB`` has equal counts in every quadrant,
+       yet the two centroids are two pitches apart, and no simulated
+       figure shows it. A ring flooded on the leaf grid hides a cut
+       narrower than one pitch.
+     - moderate
+     - The centroid offset of every device must be zero in both axes.
+       The ring is flooded on its drawn shapes at a raster finer than
+       the minimum diffusion spacing.
+     - The tiler's centroid rule refuses the ``AABBAABB`` pattern
+       (``tests/tiler_plan.test``). The checker's centroid measurement
+       and the narrow ring cut are pending: library:invariant:centroid,
+       library:invariant:ring, library:fault:broken_guard_ring.
+   * - 8
+     - With shared columns, ``ABBA`` over ``BAAB`` rows end on a drain
+       column, and a dummy tied to vss shorts that drain to vss.
+       Breaking the diffusion instead leaves a matched finger at the STI
+       edge. Inside a floating pocket, a vss-tied dummy forms a
+       forward-biased junction.
+     - moderate
+     - The dummy leaf has its gate strapped to its own diffusion and
+       takes the net of the column it shares, so netgen drops it as a
+       shorted device.
+     - Sign-off LVS of ``diffpair`` (``signoff run signoff/tiles.toml``,
+       check lvs). The dummy rule is pending: library:invariant:dummies.
+   * - 9
+     - The extracted netlist contains plain capacitors from ``gate`` and
+       ``top`` to the substrate. In track at ff they hold 3.4 V, so a
+       stress monitor that read every capacitor would fail at every
+       corner.
+     - moderate
+     - Only kit device instances are judged. The count of each device
+       type is printed and must match LVS. Extraction capacitors and
+       well junctions are reported as not judged.
+     - Test netlist of the monitor, with a wiring capacitor across 3 V
+       that must not count and a MIM instance across 2 V that must.
+       Pending: release1:bench:stress_monitor.
+   * - 10
+     - At 0.6 pF per side, 16 units a side with the dummy ring, routing
+       channels and ring take about 2350 um2. The switch pair cannot sit
+       under the array while ``out`` is kept away from it, so the block
+       comes to 2800 to 2950 um2 against the specification's 3000 um2.
+     - moderate
+     - The area table is revised. The study weighs a smaller ``CB``,
+       which also lowers the floating-domain stress.
+     - ``spec:area`` in the sign-off of ``bootswitch``. Pending:
+       bootswitch:spec:area, release1:study:topology.
+   * - 11
+     - Units of W = 2 um, L = 0.15 um give the 10:1 mirror a ratio sigma
+       of about 13 %, against 0.5 % in the stretch row. Units of L = 8 um
+       bring it to about 0.3 %.
+     - moderate
+     - Mirrors are tiled from a long-channel leaf of their own.
+     - Monte Carlo stretch row mirror10_ratio_sigma in the tiles
+       configuration. Pending: tiles:spec:mirror10_ratio,
+       library:primitive:mirror.
+   * - S1
+     - The startup bench passes a switch that never starts. From
+       discharged capacitors with a 0.4 V differential input, a latch
+       that powers up in a state the kick cannot flip leaves both
+       outputs at 0 V. Every held difference is then 0, so
+       ``settle_cycles`` reads 0 or 1 and meets the specification's
+       limit of 2.
+     - serious
+     - The startup figure fails unless the last held difference lies
+       within a stated tolerance of a few millivolts of the applied
+       0.4 V. A test case with both outputs stuck at 0 V must fail.
+     - Not built. Pending: bootswitch:startup:dead_switch.
+   * - S2
+     - Stress is never simulated with slow devices at the highest
+       supply. Both ss corners run at 1.71 V, and none of the planned
+       crossings puts ss at 1.89 V. An overshoot of about 0.15 V from a
+       lagging node at ss reads 1.86 V at the ss corners, but about
+       2.04 V on a slow die at 1.89 V, over the specification's 1.95 V.
+     - serious
+     - Before the corners are closed, the stress bench is run at ss and
+       1.89 V at -40 and 125 C with both capacitor extremes, and the
+       worst of these is kept as a checked case.
+     - Not run. Pending: release1:crossings:ss_high_vdd.
+   * - S3
+     - The symmetry rule compares length, area and via count on each
+       layer. A shifted copy of a route passes it, although it is
+       neither a mirror nor a point image. Routes that the block
+       assembly draws between tiles carry no claim, so the rule never
+       sees them.
+     - moderate
+     - One net's shapes are reflected or rotated about the centre and
+       compared with the other net's shapes layer by layer. The block
+       assembly claims its matched nets and fails when a claim is
+       missing.
+     - Not built. Pending: library:invariant:symmetry_image,
+       bootswitch:claims:matched_nets.
+
+A row leaves the pending list when its test or run passes in CI, and a
+binding row that has passed once fails CI if it is missed again. A
+planted fault that is not caught stays as a listed miss with its
+analysis, and the design is not made weaker to catch it. A later change
+to the architecture gets the same review, and its cases are added to
+this table.

@@ -1,0 +1,341 @@
+package require tcltest 2.5
+namespace import ::tcltest::test
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tiler pattern.tcl]
+
+# scratch leaf folders with empty placeholder leaves
+close [file tempfile scratch]
+file delete $scratch
+set leafdir [file join $scratch leaf]
+set nodummy [file join $scratch nodummy]
+set noleaf [file join $scratch noleaf]
+set outdir [file join $scratch out]
+foreach dir [list $leafdir $nodummy $noleaf $outdir] {
+    file mkdir $dir
+}
+foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05 nfet_unit_w2p5_l015 nfet_dummy_w2p5_l015} {
+    close [open [file join $leafdir $cell.mag] w]
+}
+close [open [file join $nodummy nfet_unit_w2_l05.mag] w]
+
+proc plan {pattern units} {
+    ::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units $units -pattern $pattern -leafdir $::leafdir
+}
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc tree {dir} {
+    set found {}
+    foreach path [glob -nocomplain -directory $dir *] {
+        lappend found $path
+        if {[file isdirectory $path]} {
+            lappend found {*}[tree $path]
+        }
+    }
+    return [lsort $found]
+}
+
+proc read_lines {file} {
+    set channel [open $file]
+    set text [read -nonewline $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# primitive
+test primitive-1 {unknown primitive} -body {
+    refusal {::tiler::plan pear -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -match glob -result {tile pear: primitive: *}
+test primitive-2 {ring has no pair plan} -body {
+    refusal {::tiler::plan ring -name diffpair -type p}
+} -match glob -result {tile ring: primitive: *}
+
+# option
+test option-1 {unknown option} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -colour red -leafdir $leafdir}
+} -result {tile pair: option: unknown option "-colour"}
+test option-2 {missing pattern} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -leafdir $leafdir}
+} -result {tile pair: option: missing option -pattern}
+test option-3 {option without a value} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -pattern {ABBA BAAB} -leafdir $leafdir -units}
+} -result {tile pair: option: option -units has no value}
+test option-4 {option given twice} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -result {tile pair: option: option -units given twice}
+test option-5 {units not an integer} -body {
+    refusal {plan {ABBA BAAB} four}
+} -result {tile pair: option: -units "four" is not a positive integer}
+test option-6 {units with a decimal point} -body {
+    refusal {plan {ABBA BAAB} 4.0}
+} -result {tile pair: option: -units "4.0" is not a positive integer}
+test option-7 {units zero} -body {
+    refusal {plan {ABBA BAAB} 0}
+} -result {tile pair: option: -units "0" is not a positive integer}
+test option-8 {units negative} -body {
+    refusal {plan {ABBA BAAB} -4}
+} -result {tile pair: option: -units "-4" is not a positive integer}
+test option-9 {name with a space} -body {
+    refusal {::tiler::plan pair -name {diff pair} -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -result {tile pair: option: -name "diff pair" is not a cell name}
+test option-10 {option checked before leaf} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 0 -pattern {ABBA BAAB} -leafdir $noleaf}
+} -match glob -result {tile pair: option: *}
+
+# leaf
+test leaf-1 {unit leaf missing} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $noleaf}
+} -result "tile pair: leaf: nfet_unit_w2_l05.mag is missing from $noleaf"
+test leaf-2 {dummy leaf missing} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $nodummy}
+} -result "tile pair: leaf: nfet_dummy_w2_l05.mag is missing from $nodummy"
+test leaf-3 {leaf folder missing} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir [file join $scratch absent]}
+} -match glob -result {tile pair: leaf: nfet_unit_w2_l05.mag is missing from *absent}
+test leaf-4 {default leaf folder is leaf/ of the checkout} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w9_l09 -units 4 -pattern {ABBA BAAB}}
+} -result "tile pair: leaf: nfet_unit_w9_l09.mag is missing from [file join $root leaf]"
+foreach {index leaf} {
+    5 pfet_unit_w2_l05
+    6 nfet_unit_w2
+    7 nfet_unit_w2_l0
+    8 nfet_unit_w2_l05.mag
+    9 nfet_unit_w02p5_l05
+    10 nfet_unit_wp5_l05
+    11 nfet_dummy_w2_l05
+    12 nfet_unit_w2_l00
+} {
+    test leaf-$index "leaf name $leaf is not of the form" -body {
+        refusal {::tiler::plan pair -name diffpair -leaf $leaf -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+    } -result "tile pair: leaf: \"$leaf\" is not of the form nfet_unit_w<W>_l<L>"
+}
+test leaf-13 {leaf checked before pattern} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABCA} -leafdir $noleaf}
+} -match glob -result {tile pair: leaf: *}
+
+# size decoding
+test size-1 {l015 and w2p5} -body {
+    set result [::tiler::plan pair -name diffpair -leaf nfet_unit_w2p5_l015 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir]
+    list [dict get $result w] [dict get $result l] [dict get $result dummy]
+} -result {2.5 0.15 nfet_dummy_w2p5_l015}
+test size-2 {decoded sizes} -body {
+    lmap leaf {nfet_unit_w2_l05 nfet_unit_w2_l015 nfet_unit_w2_l8 nfet_unit_w10_l0125 nfet_unit_w1p25_l2} {
+        ::tiler::leaf_size $leaf
+    }
+} -result {{2 0.5} {2 0.15} {2 8} {10 0.125} {1.25 2}}
+
+# pattern
+test pattern-1 {empty pattern} -body {
+    refusal {plan {} 4}
+} -result {tile pair: pattern: the pattern is empty}
+test pattern-2 {not a list} -body {
+    refusal {plan "\{ABBA BAAB" 4}
+} -result {tile pair: pattern: the pattern is not a Tcl list}
+test pattern-3 {letter C} -body {
+    refusal {plan {ABBA BACB} 4}
+} -result {tile pair: pattern: row 1 "BACB" holds a letter other than A or B}
+test pattern-4 {lower case letters} -body {
+    refusal {plan {abba baab} 4}
+} -result {tile pair: pattern: row 0 "abba" holds a letter other than A or B}
+test pattern-5 {rows of unequal length} -body {
+    refusal {plan {ABBA BAABB} 4}
+} -result {tile pair: pattern: row 1 has 5 units, row 0 has 4}
+test pattern-6 {empty row} -body {
+    refusal {plan {ABBA {}} 4}
+} -result {tile pair: pattern: row 1 is empty}
+test pattern-7 {auto is not planned for a pair} -body {
+    refusal {plan auto 4}
+} -match glob -result {tile pair: pattern: *}
+
+# units
+test units-1 {units 4 with a pattern holding 8 A} -body {
+    refusal {plan {ABBAABBA BAABBAAB} 4}
+} -result {tile pair: units: device A has 8 units in the pattern, -units is 4}
+test units-2 {one unit short of -units} -body {
+    refusal {plan {ABBA BAAB} 5}
+} -result {tile pair: units: device A has 4 units in the pattern, -units is 5}
+test units-3 {only B off} -body {
+    refusal {plan {AABB AABB BBBB BBBB} 4}
+} -result {tile pair: units: device B has 12 units in the pattern, -units is 4}
+test units-4 {only A off} -body {
+    refusal {plan {AABB AABB AAAA AAAA} 4}
+} -result {tile pair: units: device A has 12 units in the pattern, -units is 4}
+
+# array shape
+test multiple-1 {10 units a side} -body {
+    refusal {plan {ABBAABBAAB BAABBAABBA} 10}
+} -result {tile pair: multiple-of-4: -units 10 is not a multiple of 4}
+test multiple-2 {6 units a side} -body {
+    refusal {plan {ABBAAB BAABBA} 6}
+} -result {tile pair: multiple-of-4: -units 6 is not a multiple of 4}
+test multiple-3 {multiple of 4 checked before even rows} -body {
+    refusal {plan {ABBA BAAB ABBA} 6}
+} -match glob -result {tile pair: multiple-of-4: *}
+test rows-1 {3 rows} -body {
+    refusal {plan {ABBAABBA BAABBAAB ABBAABBA} 12}
+} -result {tile pair: even-rows: the pattern has 3 rows}
+test columns-1 {5 units in a row} -body {
+    refusal {plan {ABBAA BAABB ABBAA BAABB ABBAA BAABB ABBAA BAABB} 20}
+} -result {tile pair: even-columns: each row holds 5 units}
+
+# quadrant counts, both senses
+test quadrant-1 {one A too many in q1} -body {
+    refusal {plan {ABBBAABA BAABBAAB} 8}
+} -result {tile pair: quadrant-count: device A has q1 3 q2 1 q3 2 q4 2, device B has q1 1 q2 3 q3 2 q4 2, every quadrant must hold 2}
+test quadrant-2 {one A too many in q2} -body {
+    refusal {plan {ABAABBBA BAABBAAB} 8}
+} -result {tile pair: quadrant-count: device A has q1 1 q2 3 q3 2 q4 2, device B has q1 3 q2 1 q3 2 q4 2, every quadrant must hold 2}
+test quadrant-3 {one A too many in q3} -body {
+    refusal {plan {ABBAABBA BAAABBAB} 8}
+} -result {tile pair: quadrant-count: device A has q1 2 q2 2 q3 3 q4 1, device B has q1 2 q2 2 q3 1 q4 3, every quadrant must hold 2}
+test quadrant-4 {quadrant count checked before centroid} -body {
+    refusal {plan {AAAABBBB AAAABBBB} 8}
+} -match glob -result {tile pair: quadrant-count: *}
+
+# centroid, both senses in both axes
+test centroid-1 {AABBAABB over AABBAABB} -body {
+    refusal {plan {AABBAABB AABBAABB} 8}
+} -result {tile pair: centroid: centroid off the array centre in unit pitches, device A at dx -1 dy 0, device B at dx 1 dy 0}
+test centroid-2 {BBAABBAA over BBAABBAA} -body {
+    refusal {plan {BBAABBAA BBAABBAA} 8}
+} -result {tile pair: centroid: centroid off the array centre in unit pitches, device A at dx 1 dy 0, device B at dx -1 dy 0}
+test centroid-3 {A half a pitch high} -body {
+    refusal {plan {AAAA BBBB AAAA BBBB} 8}
+} -result {tile pair: centroid: centroid off the array centre in unit pitches, device A at dx 0 dy 0.5, device B at dx 0 dy -0.5}
+test centroid-4 {A half a pitch low} -body {
+    refusal {plan {BBBB AAAA BBBB AAAA} 8}
+} -result {tile pair: centroid: centroid off the array centre in unit pitches, device A at dx 0 dy -0.5, device B at dx 0 dy 0.5}
+
+# shared drains
+test drain-1 {ABAB rows} -body {
+    refusal {plan {ABAB BABA} 4}
+} -result {tile pair: shared-drain: row 0 units 1 (B) and 2 (A) share drain column 2, which would need a diffusion break}
+test drain-2 {break in the last shared column of a row} -body {
+    refusal {plan {ABBAABAB BABAABBA} 8}
+} -result {tile pair: shared-drain: row 0 units 5 (B) and 6 (A) share drain column 6, which would need a diffusion break}
+test drain-3 {break in the second row only} -body {
+    refusal {plan {ABBAABBA BABAABAB} 8}
+} -result {tile pair: shared-drain: row 1 units 1 (A) and 2 (B) share drain column 2, which would need a diffusion break}
+
+# passing plans
+test pass-1 {ABBA over BAAB} -body {
+    set result [plan {ABBA BAAB} 4]
+    lmap key {name class leaf dummy model w l rows nunits columns ports matched} {
+        dict get $result $key
+    }
+} -result {diffpair pair nfet_unit_w2_l05 nfet_dummy_w2_l05 sky130_fd_pr__nfet_01v8 2 0.5 {ABBA BAAB} 4 {{da s db s da} {db s da s db}} {da db ga gb s vss} {{da db} {ga gb}}}
+test pass-2 {ABBA over BAAB quadrants and centroid} -body {
+    set result [plan {ABBA BAAB} 4]
+    list [dict get $result quadrants] [dict get $result centroid]
+} -result {{A {q1 1 q2 1 q3 1 q4 1} B {q1 1 q2 1 q3 1 q4 1}} {A {dx 0 dy 0} B {dx 0 dy 0}}}
+test pass-3 {ABBA over BAAB dummies} -body {
+    dict get [plan {ABBA BAAB} 4] dummies
+} -result {{row 0 side left net da} {row 0 side right net da} {row 1 side left net db} {row 1 side right net db}}
+test pass-4 {ABBA over BAAB units} -body {
+    dict get [plan {ABBA BAAB} 4] units
+} -result {{row 0 col 0 letter A drain_left 1} {row 0 col 1 letter B drain_left 0} {row 0 col 2 letter B drain_left 1} {row 0 col 3 letter A drain_left 0} {row 1 col 0 letter B drain_left 1} {row 1 col 1 letter A drain_left 0} {row 1 col 2 letter A drain_left 1} {row 1 col 3 letter B drain_left 0}}
+test pass-5 {ABBAABBA over BAABBAAB} -body {
+    set result [plan {ABBAABBA BAABBAAB} 8]
+    list [dict get $result nunits] [dict get $result columns] [dict get $result quadrants] \
+        [dict get $result centroid] [llength [dict get $result units]] [dict get $result dummies]
+} -result {8 {{da s db s da s db s da} {db s da s db s da s db}} {A {q1 2 q2 2 q3 2 q4 2} B {q1 2 q2 2 q3 2 q4 2}} {A {dx 0 dy 0} B {dx 0 dy 0}} 16 {{row 0 side left net da} {row 0 side right net da} {row 1 side left net db} {row 1 side right net db}}}
+
+# nothing written by the planner
+test write-1 {plan opens and writes nothing, passing or refused} -setup {
+    set opened {}
+    proc record {command args} {
+        lappend ::opened $command
+    }
+    trace add execution open enter record
+    set before [tree $scratch]
+} -body {
+    plan {ABBA BAAB} 4
+    catch {plan {AABBAABB AABBAABB} 8}
+    catch {plan {ABBA BAAB} 5}
+    list $opened [expr {[tree $scratch] eq $before}]
+} -cleanup {
+    trace remove execution open enter record
+} -result {{} 1}
+test write-2 {write_netlist writes its one file} -body {
+    set before [tree $scratch]
+    ::tiler::write_netlist [plan {ABBA BAAB} 4] [file join $outdir diffpair.spice]
+    set after [tree $scratch]
+    lmap path $after {
+        if {$path in $before} continue
+        file tail $path
+    }
+} -cleanup {
+    file delete [file join $outdir diffpair.spice]
+} -result {diffpair.spice}
+test write-3 {garbled plan writes no netlist} -body {
+    list [catch {::tiler::write_netlist {name diffpair} [file join $outdir garbled.spice]}] \
+        [file exists [file join $outdir garbled.spice]]
+} -result {1 0}
+test write-4 {netlist into a missing folder fails} -body {
+    catch {::tiler::write_netlist [plan {ABBA BAAB} 4] [file join $scratch absent diffpair.spice]}
+} -result 1
+
+# netlist text
+set netlist [file join $outdir diffpair.spice]
+::tiler::write_netlist [plan {ABBA BAAB} 4] $netlist
+set lines [read_lines $netlist]
+test netlist-1 {generated line, subcircuit and ports} -body {
+    list [string match "\\* generated by tiler/tiler.tcl *tile pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}" [lindex $lines 0]] \
+        [lindex $lines 1] [lindex $lines end]
+} -result {1 {.subckt diffpair da db ga gb s vss} .ends}
+test netlist-2 {8 kit devices and 4 dummies} -body {
+    set units 0
+    set dummies 0
+    foreach line $lines {
+        if {[regexp {^XD} $line]} {
+            incr dummies
+        } elseif {[regexp {^X[AB]} $line]} {
+            incr units
+        }
+    }
+    list $units $dummies [llength [lsearch -all $lines "* sky130_fd_pr__nfet_01v8 w=2 l=0.5"]]
+} -result {8 4 12}
+test netlist-3 {no m= anywhere} -body {
+    lsearch -all -nocase $lines {*m=*}
+} -result {}
+test netlist-4 {unit terminals} -body {
+    lsearch -all -inline $lines {X[AB]*}
+} -result {{XA0_0 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB0_1 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB0_2 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA0_3 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB1_0 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA1_1 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA1_2 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB1_3 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5}}
+test netlist-5 {every dummy has d = g = s on its end column and b on vss} -body {
+    lmap line [lsearch -all -inline $lines {XD*}] {
+        lassign $line instance drain gate source body
+        list $instance [expr {$drain eq $gate && $gate eq $source}] $drain $body
+    }
+} -result {{XD0_left 1 da vss} {XD0_right 1 da vss} {XD1_left 1 db vss} {XD1_right 1 db vss}}
+
+# rules report
+set report [file join $outdir diffpair.rules.txt]
+::tiler::write_rules [plan {ABBA BAAB} 4] $report {{routing lengths not yet measured}}
+set text [join [read_lines $report] \n]
+test rules-1 {pattern with dummies} -body {
+    list [string match "*\n  D A B B A D\n  D B A A B D\n*" $text] [string match "*dummies added: 4\n*" $text]
+} -result {1 1}
+test rules-2 {centroid and quadrant rows} -body {
+    list [regexp -line {^  A +0 +0 +1 +1 +1 +1$} $text] [regexp -line {^  B +0 +0 +1 +1 +1 +1$} $text]
+} -result {1 1}
+test rules-3 {ring, matched nets, generated line and extra} -body {
+    list [string match "generated by tiler/tiler.tcl *" $text] \
+        [regexp -line {^ring type p} $text] \
+        [regexp -line {^  da and db: point images about the array centre} $text] \
+        [regexp -line {^  ga and gb: point images about the array centre} $text] \
+        [string match "*\nrouting lengths not yet measured" $text]
+} -result {1 1 1 1 1}
+
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+file delete -force $scratch
+if {$failed} {
+    exit 1
+}

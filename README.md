@@ -1,0 +1,41 @@
+# localmatch-tiles
+
+localmatch-tiles is a matched-layout library for the SKY130 1.8 V devices. Leaf cells are drawn in Magic, one cell a file, and a single Tcl call tiles them into a matched primitive such as a common-centroid differential pair with outer dummies and a closed substrate guard ring. Every tiled cell comes with a schematic netlist written from its pattern, GDS, LEF and a report of the matching rules applied to it. The blocks built from the library follow, starting with a differential bootstrapped sampling switch.
+
+The first tiled cell is `diffpair`, a shared-source nfet pair of 4 units a device (W = 2 um, L = 0.5 um a unit) in the pattern ABBA over BAAB.
+
+## Fresh machine
+
+```
+make        # builds every tiled layout, netlist, GDS, LEF and report into build/
+make test   # runs the Tcl tests
+```
+
+`make signoff` runs the sign-off of the library, and `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, the project's benches at the corners, and the comparison with the locked limits |
+| Magic 8.3 | leaf cells, tiling, GDS and LEF |
+| netgen, KLayout | LVS and DRC, called by `signoff` |
+| ngspice 45 | benches |
+| tclsh 8.6 with tcltest | tiler planning and tests |
+| Python with numpy and scipy | measurement post-processing |
+
+The sky130A PDK is expected under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `leaf/` | leaf cells, drawn directly as Magic text files |
+| `tiler/` | the `tile` command (`tiler.tcl`), its planner and its drawing code |
+| `tiles/` | one tiling call a tiled cell |
+| `check/` | layout checks of our own |
+| `bench/` | ngspice testbenches |
+| `signoff/` | sign-off configuration, copies of the locked limits, pending list |
+| `lef/`, `netlist/`, `reports/` | committed copies of generated views, compared with the built ones by `signoff` |
+| `doc/` | reference manual and design review |
+| `tests/` | tcltest suites, with own inputs in `tests/cases/` |
