@@ -7,6 +7,7 @@ namespace eval ::tiler {
     variable via 52
     variable strip 90
     variable ring_margin 100
+    variable grid 30
 }
 
 proc ::tiler::rect {layer x1 y1 x2 y2} {
@@ -16,12 +17,21 @@ proc ::tiler::rect {layer x1 y1 x2 y2} {
 }
 
 proc ::tiler::place {leaf x y {flip 0}} {
+    variable grid
+    if {$x % $grid || $y % $grid} {
+        error "tile: grid: $leaf placed at $x $y, off the placement grid of $grid internal units"
+    }
     box 0 0 0 0
     if {$flip} {
         getcell $leaf v child 0 0 parent ${x}i ${y}i
     } else {
         getcell $leaf child 0 0 parent ${x}i ${y}i
     }
+}
+
+proc ::tiler::on_grid {value} {
+    variable grid
+    expr {int(floor($value / $grid)) * $grid}
 }
 
 proc ::tiler::via1 {x y} {
@@ -60,7 +70,7 @@ proc ::tiler::draw_pair {plan} {
     set rows [dict get $plan rows]
     set bands [expr {[llength $rows] / 2}]
     set tracks [pair_tracks]
-    set band_pitch [expr {20 * $track_pitch + 100}]
+    set band_pitch [expr {21 * $track_pitch}]
     set half_track [expr {$track_width / 2}]
 
     # leaf rows, top row of each band as drawn and the bottom one flipped
@@ -148,15 +158,21 @@ proc ::tiler::draw_pair {plan} {
         }
     }
 
-    # ports on the first band's outer tracks, left end
-    set index 1
+    # ports at the left ends of the first band's upper tracks and, for the b nets,
+    # at the point images of those places on the last band's lower tracks
+    set last [expr {-($bands - 1) * $band_pitch}]
     set top_y [expr {620 + $track_pitch * 4 + $half_track}]
-    set bottom_y [expr {-($bands - 1) * $band_pitch - 740 - $track_pitch * 4 - $half_track}]
-    foreach net [dict get $tracks top] k {0 1 2 3 4} {
-        set y [expr {620 + $track_pitch * $k}]
-        port_label $net metal2 $track_x1 [expr {$y - $half_track}] \
-            [expr {$track_x1 + 60}] [expr {$y + $half_track}] $index
-        incr index
+    set bottom_y [expr {$last - 740 - $track_pitch * 4 - $half_track}]
+    foreach net {da db ga gb s} index {1 2 3 4 5} {
+        if {$net in {db gb}} {
+            set y [expr {$last - 740 - $track_pitch * [lsearch [dict get $tracks bottom] $net]}]
+            set x [expr {$track_x2 - 60}]
+        } else {
+            set y [expr {620 + $track_pitch * [lsearch [dict get $tracks top] $net]}]
+            set x $track_x1
+        }
+        port_label $net metal2 $x [expr {$y - $half_track}] \
+            [expr {$x + 60}] [expr {$y + $half_track}] $index
     }
 
     # claims for the invariant checker
@@ -181,13 +197,14 @@ proc ::tiler::draw_pair {plan} {
         comment "lmt:dummy" $x $y
     }
 
-    return [list $track_x1 [expr {$bottom_y - 0}] $track_x2 $top_y]
+    return [list $track_x1 $bottom_y $track_x2 $top_y]
 }
 
 # closed ring of tap strips around a box, centred on it
 proc ::tiler::draw_ring {type bounds} {
     variable strip
     variable ring_margin
+    variable grid
     if {$type ne "p"} {
         error "tile ring: type: only -type p is drawn at this release"
     }
@@ -195,8 +212,8 @@ proc ::tiler::draw_ring {type bounds} {
     set step [expr {2 * $strip}]
     set width [expr {int(ceil(double($x2 - $x1 + 2 * $ring_margin) / $step)) * $step}]
     set height [expr {int(ceil(double($y2 - $y1 + 2 * $ring_margin) / $step)) * $step}]
-    set left [expr {($x1 + $x2 - $width) / 2}]
-    set bottom [expr {($y1 + $y2 - $height) / 2}]
+    set left [on_grid [expr {($x1 + $x2 - $width) / 2.0}]]
+    set bottom [on_grid [expr {($y1 + $y2 - $height) / 2.0}]]
     set right [expr {$left + $width}]
     set top [expr {$bottom + $height}]
     for {set x [expr {$left - $strip}]} {$x <= $right} {incr x $strip} {
