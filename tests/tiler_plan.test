@@ -224,6 +224,17 @@ test drain-3 {break in the second row only} -body {
     refusal {plan {ABBAABBA BABAABAB} 8}
 } -result {tile pair: shared-drain: row 1 units 1 (A) and 2 (B) share drain column 2, which would need a diffusion break}
 
+# point image with the letters exchanged
+test image-1 {a common-centroid pattern that is not its own point image} -body {
+    refusal {plan {ABBA BAAB BAAB ABBA} 8}
+} -result {tile pair: point-image: turned by 180 degrees with A and B exchanged the pattern reads {BAAB ABBA ABBA BAAB}, not itself}
+test image-2 {the same rows in the other order} -body {
+    refusal {plan {BAAB ABBA ABBA BAAB} 8}
+} -result {tile pair: point-image: turned by 180 degrees with A and B exchanged the pattern reads {ABBA BAAB BAAB ABBA}, not itself}
+test image-3 {four rows that are their own point image} -body {
+    dict get [plan {ABBA BAAB ABBA BAAB} 8] rows
+} -result {ABBA BAAB ABBA BAAB}
+
 # passing plans
 test pass-1 {ABBA over BAAB} -body {
     set result [plan {ABBA BAAB} 4]

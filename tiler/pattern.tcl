@@ -198,6 +198,14 @@ proc ::tiler::plan {primitive args} {
         incr r
     }
 
+    # the tracks and connectors are drawn as point images with a and b exchanged,
+    # so the pattern must be its own point image with the letters exchanged
+    set image [string map {A B B A} [string reverse [join $pattern ""]]]
+    if {$image ne [join $pattern ""]} {
+        set rows [regexp -all -inline ".{$nunits}" $image]
+        refuse point-image "turned by 180 degrees with A and B exchanged the pattern reads {$rows}, not itself"
+    }
+
     # column nets and dummies
     set columns {}
     set dummies {}
