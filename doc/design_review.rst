@@ -215,7 +215,11 @@ pending list.
        compared with the other net's shapes layer by layer. The block
        assembly claims its matched nets and fails when a claim is
        missing.
-     - Not built. Pending: library:invariant:symmetry_image,
+     - In part. The pair tiler refuses a pattern that is not its own point
+       image with A and B exchanged (``tests/tiler_plan.test``), so the
+       routing it draws for A is the point image of the routing for B. The
+       checker's image comparison and the block's claims are not built.
+       Pending: library:invariant:symmetry_image,
        bootswitch:claims:matched_nets.
 
 A row leaves the pending list when its test or run passes in CI, and a
