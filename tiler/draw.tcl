@@ -1,4 +1,6 @@
 # magic drawing for the planned tiles; coordinates are internal units (5 nm)
+# the device leaves put their contact columns at x 0 and 180, column metal up to y 399,
+# the gate pad metal from 426 to 500 and the abutment box from -60 to 540
 
 namespace eval ::tiler {
     variable pitch 180
@@ -80,7 +82,7 @@ proc ::tiler::draw_pair {plan} {
     }
     for {set b 0} {$b < $bands} {incr b} {
         set base [expr {-$b * $band_pitch}]
-        foreach r [list [expr {2 * $b}] [expr {2 * $b + 1}]] flip {0 1} {
+        foreach flip {0 1} {
             set y [expr {$flip ? $base - 120 : $base}]
             place [dict get $plan dummy] 0 $y $flip
             for {set k 0} {$k < $n} {incr k} {
@@ -109,7 +111,6 @@ proc ::tiler::draw_pair {plan} {
     set track_ys {}
     for {set b 0} {$b < $bands} {incr b} {
         set base [expr {-$b * $band_pitch}]
-        set top_row [lindex $rows [expr {2 * $b}]]
         set top_columns [lindex [dict get $plan columns] [expr {2 * $b}]]
         set bottom_columns [lindex [dict get $plan columns] [expr {2 * $b + 1}]]
         set ty {}
