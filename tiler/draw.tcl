@@ -205,7 +205,6 @@ proc ::tiler::draw_pair {plan} {
 proc ::tiler::draw_ring {type bounds} {
     variable strip
     variable ring_margin
-    variable grid
     if {$type ne "p"} {
         error "tile ring: type: only -type p is drawn at this release"
     }

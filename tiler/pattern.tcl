@@ -202,8 +202,8 @@ proc ::tiler::plan {primitive args} {
     # so the pattern must be its own point image with the letters exchanged
     set image [string map {A B B A} [string reverse [join $pattern ""]]]
     if {$image ne [join $pattern ""]} {
-        set rows [regexp -all -inline ".{$nunits}" $image]
-        refuse point-image "turned by 180 degrees with A and B exchanged the pattern reads {$rows}, not itself"
+        set image_rows [regexp -all -inline ".{$nunits}" $image]
+        refuse point-image "turned by 180 degrees with A and B exchanged the pattern reads {$image_rows}, not itself"
     }
 
     # column nets and dummies
