@@ -1,0 +1,2 @@
+[library]
+layout = "build/tiles/{cell}.gds"

@@ -1,0 +1,3 @@
+[library]
+cells = ["top_a",
+         "top_ab"]

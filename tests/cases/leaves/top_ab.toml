@@ -1,0 +1,5 @@
+[library]
+cells = ["top_a"]
+
+[[cell]]
+name = "top_ab"

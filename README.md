@@ -8,7 +8,7 @@ The first tiled cell is `diffpair`, a shared-source nfet pair of 4 units a devic
 
 ```
 make        # builds every tiled layout, netlist, GDS, LEF and report into build/
-make test   # runs the Tcl tests
+make test   # runs the Tcl tests and checks that every leaf is placed in a signed-off cell
 ```
 
 `make signoff` runs the sign-off of the library, and `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile.
