@@ -3,18 +3,30 @@ TILES := $(basename $(notdir $(wildcard tiles/*.tcl)))
 LEAVES := $(wildcard leaf/*.mag)
 TILER := $(wildcard tiler/*.tcl)
 BUILT := $(foreach tile,$(TILES),build/tiles/$(tile).mag)
+VIEWS := .mag .gds .lef .spice .rules.txt
 
-.PHONY: all test signoff views clean
+# magic only warns when a cell would contain itself and still exits 0, so its log is searched.
+# grep exits 2 when it cannot read the log, and that fails the check like a match does.
+CIRCULAR = grep -i -B1 -A1 circular "$(1)"; test $$? -eq 1
+DROP = rm -f $(addprefix build/tiles/$*,$(VIEWS))
+
+.PHONY: all test signoff views clean circular
 
 all: $(BUILT)
 
 build/tiles/%.mag: tiles/%.tcl $(LEAVES) $(TILER)
 	@mkdir -p build/tiles build/log
-	$(MAGIC) tiler/build.tcl $< build/tiles > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
-	@test -s build/tiles/$*.gds && test -s build/tiles/$*.lef && test -s build/tiles/$*.spice
+	$(MAGIC) tiler/build.tcl $< build/tiles > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; $(DROP); exit 1; }
+	@{ $(call CIRCULAR,build/log/$*.log); } || { $(DROP); exit 1; }
+	@test -s build/tiles/$*.gds && test -s build/tiles/$*.lef && test -s build/tiles/$*.spice || { $(DROP); exit 1; }
+
+# make circular LOG=FILE
+circular:
+	@$(call CIRCULAR,$(LOG))
 
 test: all
 	tclsh tests/all.tcl
+	tclsh check/leaves_placed.tcl signoff/tiles.toml leaf build/tiles signoff/pending
 
 signoff: all
 	signoff run signoff/tiles.toml

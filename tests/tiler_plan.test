@@ -11,14 +11,19 @@ file delete $scratch
 set leafdir [file join $scratch leaf]
 set nodummy [file join $scratch nodummy]
 set noleaf [file join $scratch noleaf]
+set nostrip [file join $scratch nostrip]
 set outdir [file join $scratch out]
-foreach dir [list $leafdir $nodummy $noleaf $outdir] {
+foreach dir [list $leafdir $nodummy $noleaf $nostrip $outdir] {
     file mkdir $dir
 }
-foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05 nfet_unit_w2p5_l015 nfet_dummy_w2p5_l015} {
+foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05 nfet_unit_w2p5_l015 nfet_dummy_w2p5_l015 ptap_strip} {
     close [open [file join $leafdir $cell.mag] w]
 }
 close [open [file join $nodummy nfet_unit_w2_l05.mag] w]
+foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05} {
+    close [open [file join $nostrip $cell.mag] w]
+}
+close [open [file join $scratch plain.mag] w]
 
 proc plan {pattern units} {
     ::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units $units -pattern $pattern -leafdir $::leafdir
@@ -98,7 +103,7 @@ test leaf-2 {dummy leaf missing} -body {
 } -result "tile pair: leaf: nfet_dummy_w2_l05.mag is missing from $nodummy"
 test leaf-3 {leaf folder missing} -body {
     refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir [file join $scratch absent]}
-} -match glob -result {tile pair: leaf: nfet_unit_w2_l05.mag is missing from *absent}
+} -result "tile pair: leaf: -leafdir [file join $scratch absent] is not a folder"
 test leaf-4 {default leaf folder is leaf/ of the checkout} -body {
     refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w9_l09 -units 4 -pattern {ABBA BAAB}}
 } -result "tile pair: leaf: nfet_unit_w9_l09.mag is missing from [file join $root leaf]"
@@ -119,6 +124,58 @@ foreach {index leaf} {
 test leaf-13 {leaf checked before pattern} -body {
     refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABCA} -leafdir $noleaf}
 } -match glob -result {tile pair: leaf: *}
+test leaf-14 {ring strip missing} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $nostrip}
+} -result "tile pair: leaf: ptap_strip.mag is missing from $nostrip"
+test leaf-15 {leaf folder is a file} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir [file join $scratch plain.mag]}
+} -result "tile pair: leaf: -leafdir [file join $scratch plain.mag] is not a folder"
+test leaf-16 {empty leaf folder name} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir {}}
+} -result {tile pair: leaf: -leafdir  is not a folder}
+
+# leaf folder in use
+test leafdir-1 {caller's leaf folder is the one planned} -body {
+    dict get [plan {ABBA BAAB} 4] leafdir
+} -result [file normalize $leafdir]
+test leafdir-2 {relative leaf folder planned as a full path} -body {
+    set here [pwd]
+    cd $scratch
+    dict get [::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir leaf] leafdir
+} -cleanup {
+    cd $here
+} -result [file normalize $leafdir]
+test leafdir-3 {leaf/ of the checkout when no folder is given} -body {
+    dict get [::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}] leafdir
+} -result [file join $root leaf]
+test leafdir-4 {leaf folder given twice} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir -leafdir $leafdir}
+} -result {tile pair: option: option -leafdir given twice}
+
+# cell name against the leaves
+test name-1 {name of the ring strip} -body {
+    refusal {::tiler::plan pair -name ptap_strip -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -result "tile pair: name: -name ptap_strip is a leaf in $leafdir"
+test name-2 {name of the unit leaf} -body {
+    refusal {::tiler::plan pair -name nfet_unit_w2_l05 -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -result "tile pair: name: -name nfet_unit_w2_l05 is a leaf in $leafdir"
+test name-3 {name of a leaf the call does not use} -body {
+    refusal {::tiler::plan pair -name nfet_dummy_w2p5_l015 -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -result "tile pair: name: -name nfet_dummy_w2p5_l015 is a leaf in $leafdir"
+test name-4 {names one letter off a leaf are accepted} -body {
+    lmap name {ptap_stri ptap_strip2 Ptap_strip} {
+        dict get [::tiler::plan pair -name $name -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir] name
+    }
+} -result {ptap_stri ptap_strip2 Ptap_strip}
+test name-5 {name checked before leaf} -body {
+    refusal {::tiler::plan pair -name ptap_strip -leaf pfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
+} -match glob -result {tile pair: name: *}
+test name-6 {leaf of the default folder} -body {
+    refusal {::tiler::plan pair -name ptap_strip -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}}
+} -result "tile pair: name: -name ptap_strip is a leaf in [file join $root leaf]"
+test name-7 {ring names are checked the same way} -body {
+    list [refusal {::tiler::check_name ring ptap_strip $leafdir}] [refusal {::tiler::check_name ring ring_unit $leafdir}]
+} -result [list "tile ring: name: -name ptap_strip is a leaf in $leafdir" accepted]
 
 # size decoding
 test size-1 {l015 and w2p5} -body {

@@ -3,8 +3,15 @@ namespace eval ::tiler {
     variable model sky130_fd_pr__nfet_01v8
 }
 
-proc ::tiler::refuse {rule text} {
-    return -code error -errorcode [list TILER $rule] "tile pair: $rule: $text"
+proc ::tiler::refuse {rule text {primitive pair}} {
+    return -code error -errorcode [list TILER $rule] "tile $primitive: $rule: $text"
+}
+
+# a cell named after a leaf would be placed inside itself
+proc ::tiler::check_name {primitive name dir} {
+    if {[file isfile [file join $dir $name.mag]]} {
+        refuse name "-name $name is a leaf in $dir" $primitive
+    }
 }
 
 # size token of a leaf name, "" when garbled
@@ -86,13 +93,17 @@ proc ::tiler::plan {primitive args} {
     }
 
     # leaves
+    if {![file isdirectory $dir]} {
+        refuse leaf "-leafdir $dir is not a folder"
+    }
+    check_name pair $name $dir
     set size [leaf_size $leaf]
     if {$size eq ""} {
         refuse leaf "\"$leaf\" is not of the form nfet_unit_w<W>_l<L>"
     }
     lassign $size w l
     regsub {^nfet_unit_} $leaf nfet_dummy_ dummy
-    foreach cell [list $leaf $dummy] {
+    foreach cell [list $leaf $dummy ptap_strip] {
         if {![file isfile [file join $dir $cell.mag]]} {
             refuse leaf "$cell.mag is missing from $dir"
         }
@@ -225,7 +236,8 @@ proc ::tiler::plan {primitive args} {
         incr r
     }
 
-    return [dict create name $name class pair leaf $leaf dummy $dummy model $model \
+    return [dict create name $name class pair leafdir [file normalize $dir] \
+        leaf $leaf dummy $dummy model $model \
         w $w l $l rows $pattern nunits $nunits columns $columns units $unitlist \
         dummies $dummies ports {da db ga gb s vss} quadrants $quadrants \
         centroid $centroid matched {{da db} {ga gb}}]

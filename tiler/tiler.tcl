@@ -19,13 +19,23 @@ proc tile {primitive args} {
     }
 }
 
-proc ::tiler::start_cell {name} {
-    variable root
-    snap internal
-    addpath leaf
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
+# magic keeps every cell it has read, so a loaded name would be drawn into or nested
+proc ::tiler::check_loaded {primitive name} {
+    if {$name in [cellname list allcells]} {
+        refuse name "-name $name is a cell already loaded in magic" $primitive
     }
+}
+
+proc ::tiler::start_cell {name leafdir} {
+    snap internal
+
+    # a folder under the checkout is added by its relative path, so that the saved
+    # cell points at the leaves of the copy that it was built in
+    set here [file normalize [pwd]]/
+    if {[string first $here $leafdir] == 0} {
+        set leafdir [string range $leafdir [string length $here] end]
+    }
+    addpath $leafdir
     load $name
     box 0 0 0 0
 }
@@ -51,14 +61,14 @@ proc ::tiler::finish_cell {name} {
 }
 
 proc ::tiler::tile_pair {args} {
-    variable root
     variable outdir
 
     # refusals come from the planner, before anything is drawn or written
-    set plan [plan pair {*}$args -leafdir [file join $root leaf]]
+    set plan [plan pair {*}$args]
     set name [dict get $plan name]
+    check_loaded pair $name
 
-    start_cell $name
+    start_cell $name [dict get $plan leafdir]
     set core [draw_pair $plan]
     set outer [draw_ring p $core]
     finish_cell $name
@@ -73,6 +83,7 @@ proc ::tiler::tile_pair {args} {
 
 # tile ring -name NAME -type p -cell CELL : a new cell holding CELL inside a closed ring
 proc ::tiler::tile_ring {args} {
+    variable leafdir
     set options [dict create -name "" -type "" -cell ""]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
@@ -88,7 +99,12 @@ proc ::tiler::tile_ring {args} {
     }
     set cell [dict get $options -cell]
     set name [dict get $options -name]
-    start_cell $name
+    if {$name eq $cell} {
+        refuse name "-name and -cell are both $name" ring
+    }
+    check_name ring $name $leafdir
+    check_loaded ring $name
+    start_cell $name $leafdir
     place $cell 0 0
     select top cell
     set bounds [lmap value [box values] {string trimright $value i}]

@@ -1,0 +1,1 @@
+tile ring -name ring_self -type p -cell ring_self

@@ -1,0 +1,1 @@
+tile ring -name ptap_strip -type p -cell nfet_unit_w2_l05
