@@ -16,8 +16,9 @@ Vdiff vd 0 0
 Ega ga cm vd 0 0.5e-6
 Egb gb cm vd 0 -0.5e-6
 
-* a balance outside the sweep fails the measure rather than reading an edge value
-.dc Vdiff -5000 5000 10
+* the sweep spans more than six sigma of the mismatch offset (3.0 mV), and a
+* balance outside it fails the measure rather than reading an edge value
+.dc Vdiff -20000 20000 10
 .meas dc offset_uv when i(vda)=i(vdb)
 .meas dc offset_abs_uv param='abs(offset_uv)'
 

@@ -1,0 +1,106 @@
+# constants read from the sky130_fd_pr models of the combined library that the benches simulate
+
+namespace eval ::kit {}
+
+proc ::kit::model_file {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    file join $::env(PDK_ROOT) sky130A libs.tech combined continuous $name
+}
+
+proc ::kit::read_model {path} {
+    if {![file isfile $path]} {
+        error "model file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# threshold mismatch coefficient of one device in V um, as in sigma = A / sqrt(W L)
+proc ::kit::mismatch_coefficient {device {global ""}} {
+    if {$global eq ""} {
+        set global [model_file models_global.spice]
+    }
+    set name sw_mm_vth0_$device
+    set hits [regexp -all -inline -line "^\\+\\s*$name\\s*=\\s*(\\S+)" [read_model $global]]
+    if {[llength $hits] != 2} {
+        error "$global defines $name [expr {[llength $hits] / 2}] times, not once"
+    }
+    set value [lindex $hits 1]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$global gives $name as \"$value\""
+    }
+    return $value
+}
+
+# the {name = {expression}} parameters of a device's subcircuit, comments left out
+proc ::kit::subckt_parameters {device fet} {
+    set inside 0
+    set body {}
+    foreach line [split [read_model $fet] \n] {
+        if {[regexp "^\\.subckt\\s+$device\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\.(ends|subckt)} $line]} {
+            break
+        }
+        if {$inside && ![string match "\\**" $line]} {
+            lappend body $line
+        }
+    }
+    if {!$inside} {
+        error "$fet has no subcircuit $device"
+    }
+    set parameters {}
+    foreach {match name expression} [regexp -all -inline {\m(\w+)\s*=\s*\{([^{}]*)\}} [join $body " "]] {
+        dict set parameters $name $expression
+    }
+    return $parameters
+}
+
+# delvto of one unit with the mismatch draw set to gauss; corner shifts are zero,
+# which leaves their product with the geometry factor out of the difference
+proc ::kit::delvto {device w l gauss global fet} {
+    set parameters [subckt_parameters $device $fet]
+    if {![dict exists $parameters delvto]} {
+        error "$fet gives no delvto expression for $device"
+    }
+    set text [dict get $parameters delvto]
+    if {![string match "*AGAUSS*" $text] && [dict exists $parameters swx_vth]} {
+        set text [string map [list swx_vth ([dict get $parameters swx_vth])] $text]
+    }
+    if {![string match "*AGAUSS(0,1.0,1)*" $text]} {
+        error "$fet gives $device no mismatch draw in delvto"
+    }
+    set coefficient [mismatch_coefficient $device $global]
+    set text [string map [list AGAUSS(0,1.0,1) $gauss sw_mm_vth0_$device $coefficient \
+        mismatch_factor 1 MC_MM_SWITCH 1 mult 1] $text]
+    regsub -all {\msw_vth0_\w+} $text 0 text
+    regsub -all {\mw\M} $text "double($w)" text
+    regsub -all {\ml\M} $text "double($l)" text
+    set left [regsub -all {double|sqrt} $text ""]
+    if {![regexp {^[-+*/(). 0-9eE]+$} $left]} {
+        error "cannot evaluate delvto of $device: $text"
+    }
+    expr $text
+}
+
+# threshold sigma of one unit of W by L um, in V
+proc ::kit::unit_vth_sigma {device w l {global ""} {fet ""}} {
+    if {$global eq ""} { set global [model_file models_global.spice] }
+    if {$fet eq ""} { set fet [model_file models_fet.spice] }
+    expr {[delvto $device $w $l 1.0 $global $fet] - [delvto $device $w $l 0.0 $global $fet]}
+}
+
+# what the kit multiplies plain A / sqrt(W L) by
+proc ::kit::geometry_factor {device w l {global ""} {fet ""}} {
+    expr {[unit_vth_sigma $device $w $l $global $fet] * sqrt($w * $l) \
+        / [mismatch_coefficient $device $global]}
+}
+
+# input offset sigma of a pair of devices of units equal units each, in V
+proc ::kit::pair_offset_sigma {device w l units {global ""} {fet ""}} {
+    expr {sqrt(2.0 / $units) * [unit_vth_sigma $device $w $l $global $fet]}
+}

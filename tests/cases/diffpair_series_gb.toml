@@ -1,0 +1,6 @@
+include = "tests/cases/diffpair_known_offset.toml"
+
+[[bench]]
+name = "diffpair"
+deck = "tests/cases/diffpair_series_gb.sp"
+cell = "diffpair"

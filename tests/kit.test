@@ -1,0 +1,61 @@
+package require tcltest 2.5
+namespace import ::tcltest::test
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source blocks/kit.tcl
+set nfet sky130_fd_pr__nfet_01v8
+set fet [kit::model_file models_fet.spice]
+set global [kit::model_file models_global.spice]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# hand values: (0.008 8/0.5 + 0.992)(0.035 7/2 + 0.965)(0.001 56/1 + 0.999)
+# = 1.12 x 1.0875 x 1.055 = 1.2850, and the pair 3.356 mV x 1.2850 x sqrt(2/4) = 3.049 mV
+test kit-1 {geometry factor at W = 2, L = 0.5 against the hand value} -body {
+    near [kit::geometry_factor $nfet 2 0.5] 1.2850 0.001
+} -result 1
+
+test kit-2 {pair offset sigma of 4 units a device against the hand value} -body {
+    near [kit::pair_offset_sigma $nfet 2 0.5 4] 3.049e-3 0.001
+} -result 1
+
+test kit-3 {the coefficient is read, not typed} -body {
+    kit::mismatch_coefficient $nfet
+} -result 3.356e-03
+
+test kit-4 {a larger unit has a smaller sigma} -body {
+    expr {[kit::unit_vth_sigma $nfet 2 0.5] > [kit::unit_vth_sigma $nfet 4 0.5]}
+} -result 1
+
+# missing or garbled model files
+test kit-5 {a missing model file fails} -body {
+    kit::geometry_factor $nfet 2 0.5 tests/cases/no_such_models.spice $fet
+} -returnCodes error -result {model file tests/cases/no_such_models.spice is missing}
+
+test kit-6 {a model file without the coefficient fails} -body {
+    kit::mismatch_coefficient $nfet tests/cases/kit_global_no_coefficient.spice
+} -returnCodes error -match glob -result {* defines sw_mm_vth0_sky130_fd_pr__nfet_01v8 0 times, not once}
+
+test kit-7 {a coefficient given twice fails} -body {
+    kit::mismatch_coefficient $nfet tests/cases/kit_global_twice.spice
+} -returnCodes error -match glob -result {* defines sw_mm_vth0_sky130_fd_pr__nfet_01v8 2 times, not once}
+
+test kit-8 {a subcircuit without a mismatch draw fails} -body {
+    kit::unit_vth_sigma $nfet 2 0.5 $global tests/cases/kit_fet_no_draw.spice
+} -returnCodes error -match glob -result {* gives sky130_fd_pr__nfet_01v8 no mismatch draw in delvto}
+
+test kit-9 {a factor naming an unread parameter fails} -body {
+    kit::unit_vth_sigma $nfet 2 0.5 $global tests/cases/kit_fet_unknown_name.spice
+} -returnCodes error -match glob -result {cannot evaluate delvto of sky130_fd_pr__nfet_01v8: *}
+
+test kit-10 {a model file without the device fails} -body {
+    kit::unit_vth_sigma sky130_fd_pr__nokit_fet 2 0.5 $global $fet
+} -returnCodes error -match glob -result {* has no subcircuit sky130_fd_pr__nokit_fet}
+
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]
