@@ -14,7 +14,11 @@ The fixes are written into *localmatch-tiles architecture*, mainly in
 its sections The bootstrapped switch, Invariant checker and Benches.
 The second review found its cases by reading the plan and the
 specification, and nothing was simulated for it. Its cases are
-numbered S1 to S3.
+numbered S1 to S3. A third review examined the first landing, the
+``diffpair`` tile, from a clean clone: 24 random tiler calls taken
+through sign-off DRC and LVS, a reading of the leaves, the tiler and
+the extracted layout, and 200 mismatch samples of the extracted pair
+at tt. Its cases start at 12.
 
 The last column gives the test or run that must show that the fix
 holds. A check that does not exist yet is named by its row in the
@@ -181,6 +185,51 @@ pending list.
      - Monte Carlo stretch row mirror10_ratio_sigma in the tiles
        configuration. Pending: tiles:spec:mirror10_ratio,
        library:primitive:mirror.
+   * - 12
+     - ``tile pair -name ptap_strip ...`` loads the leaf as the new
+       cell. Every strip placement is then circular, Magic only warns,
+       and the cell is written without its ring, so sign-off fails DRC
+       and LVS on a build that exited 0. With ``-name
+       nfet_unit_w2_l05`` the cell holds no units.
+     - serious
+     - The tiler refuses a name that is a leaf in the leaf folder or a
+       cell already loaded, before anything is written. A
+       circular-structure warning in a tile's Magic log fails
+       ``make``.
+     - ``tests/tiler_plan.test`` and ``tests/tiler_build.test``, with
+       both names refused and nothing written, a fresh name that
+       builds, and a log holding the warning, which must fail the
+       build check.
+   * - 13
+     - The pair bench swept the input over plus and minus 5 mV, which
+       is 1.6 sigma of the mismatch offset of the pair. 3 of 40
+       samples voided their run, and the surviving samples understated
+       the sigma (2.57 against 2.88 mV on the same seeds).
+     - serious
+     - The sweep spans plus and minus 20 mV, more than six sigma, in
+       10 uV steps. The bench prints the signed ``offset_uv``, and the
+       project's stretch row ``diffpair_offset_sigma`` takes its sigma
+       over 40 samples.
+     - ``signoff run signoff/tiles.toml``, row
+       ``diffpair_offset_sigma`` (2.88 mV, every one of the 40 samples
+       measured, the largest at 5.45 mV), and the sweep-edge cases of
+       ``tests/bench_diffpair.test`` (19.9 mV read, 20.1 mV voided).
+   * - 14
+     - Plain Pelgrom scaling underestimates the kit's mismatch. The
+       kit multiplies its threshold mismatch by a geometry factor
+       (1.29 at W = 2 um, L = 0.5 um, about 1.73 at W = 2.5 um,
+       L = 0.15 um). The offset sigma of the extracted pair was
+       3.01 mV over 200 samples, against 3.05 mV with the factor and
+       2.37 mV without it.
+     - moderate
+     - Every hand estimate of mismatch evaluates the kit's own
+       expression from its model files through ``blocks/kit.tcl``.
+       The estimate of the differential pedestal sigma is raised to
+       0.07 to 0.09 mV.
+     - ``tests/kit.test`` (factor 1.285 at W = 2 um, L = 0.5 um against
+       the hand value) and the comparison of estimate and 40 samples
+       in the library manual. The sizing script's printed estimate is
+       pending: release1:sizing.
    * - S1
      - The startup bench passes a switch that never starts. From
        discharged capacitors with a 0.4 V differential input, a latch

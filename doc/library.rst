@@ -42,10 +42,12 @@ A dummy never connects to a rail. It shares the end column of its row and
 takes that column's net on all three terminals, so it adds no connection that
 the schematic lacks and netgen drops it as a shorted device.
 
-Each leaf is checked on its own with Magic's full DRC style by
-``tests/leaf_drc.test``. A device leaf alone has no tap, so the latch-up rule
-LU.2 is the one rule allowed to fire there. The same test builds a row of
-dummies and units beside a tap strip, which must be clean under every rule.
+A leaf is not checked on its own. Sign-off judges it in DRC and LVS where it
+is placed, so every leaf under ``leaf/`` must be placed in a cell that
+``signoff/tiles.toml`` lists, or stand in ``signoff/pending`` as
+``library:leaf:NAME``. ``check/leaves_placed.tcl`` follows the ``use`` lines
+of the built cells down to the leaves and fails on a leaf that no listed cell
+holds. ``make test`` runs it on the built cells.
 
 The tiling call
 ---------------
@@ -60,6 +62,12 @@ each file in Magic through ``tiler/build.tcl``.
 
 ``-units`` is the unit count of each device. ``-pattern`` is a list of rows,
 top row first, one letter a unit. Dummies are never written in the pattern.
+``tile pair`` reads its leaves from the folder given by ``-leafdir``, or from
+``leaf/`` when the option is left out. That folder must also hold
+``ptap_strip``, because the guard ring is drawn from it. ``tile ring`` always
+reads ``leaf/``. Magic only warns when a cell would contain itself, so
+``make`` searches each tile's Magic log for a circular structure, fails the
+tile when it finds one and removes the views written for it.
 
 Pair
 ~~~~
@@ -127,8 +135,12 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
      - the primitive is not ``pair`` or ``ring``
    * - ``option``
      - an option is unknown, missing, repeated or malformed
+   * - ``name``
+     - the cell name is that of a leaf in the leaf folder, of a cell already
+       loaded in Magic, or, for a ring, of the cell it holds
    * - ``leaf``
-     - the leaf or its dummy is missing, or the leaf name does not give its size
+     - the leaf folder does not exist, the leaf, its dummy or ``ptap_strip``
+       is missing from it, or the leaf name does not give its size
    * - ``pattern``
      - the pattern is empty, has rows of unequal length or a letter other than
        A and B
@@ -216,11 +228,77 @@ area figure of ``signoff run signoff/tiles.toml``).
 Its bench ``bench/diffpair.sp`` holds both drains at ``vdd``, feeds the source
 from an ideal 20 uA tail and sets the input common mode to two thirds of
 ``vdd``. The offset is the differential input at which the two drain currents
-are equal, found on a DC sweep of plus and minus 5 mV in 10 uV steps. It is
-printed as ``offset_uv``, positive when ``ga`` must sit above ``gb``, and as
-its magnitude ``offset_abs_uv``. A balance outside the sweep fails the
-measure. The bench is checked in ``tests/bench_diffpair.test`` against a
-known 1 mV source in series with either gate.
+are equal, found on a DC sweep of plus and minus 20 mV in 10 uV steps. The
+sweep spans more than six times the mismatch sigma of the pair, so no
+mismatch sample falls outside it. A balance outside the sweep fails the
+measure and voids the run. The offset is printed as ``offset_uv``, positive
+when ``ga`` must sit above ``gb``, and as its magnitude ``offset_abs_uv``.
+The specification's row ``diffpair_offset`` holds the magnitude without
+mismatch at the five corners. The project's stretch row
+``diffpair_offset_sigma`` takes the sigma of the signed figure over 40
+mismatch samples at tt, because the sigma of a magnitude is not the sigma of
+the offset.
+
+The bench is checked in ``tests/bench_diffpair.test``. The case
+configurations in ``tests/cases/`` run a copy of the bench with a known
+source in series with one gate through ``signoff sim`` on the extracted pair
+at tt, and the test reads the values file that signoff writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Expected ``offset_uv``
+     - Tolerance
+   * - 1 mV in series with ``ga``
+     - +1000
+     - 1 uV
+   * - 1 mV in series with ``gb``
+     - -1000
+     - 1 %
+   * - 19.9 mV in series with ``ga`` or ``gb``
+     - +19900 or -19900
+     - 1 %
+   * - 20.1 mV in series with ``ga`` or ``gb``
+     - no figure
+     -
+   * - a case configuration naming a missing deck
+     - no figure
+     -
+
+Mismatch estimate
+~~~~~~~~~~~~~~~~~
+
+The threshold mismatch of the kit is read from its model files by
+``blocks/kit.tcl``, which the sizing scripts of the blocks also use. The kit
+draws the threshold shift of every ``nfet_01v8`` instance with a sigma of
+3.356 mV um / sqrt(W L) and multiplies it by a geometry factor,
+(0.008 x 8 / L + 0.992)(0.035 x 7 / W + 0.965)(0.001 x 56 / (W L) + 0.999)
+with W and L in um. The procedure evaluates the model's own expression with
+the draw set to one and to zero, so the coefficient and the factor are never
+typed. For ``pfet_01v8`` the kit applies the factor to the corner shift only,
+and the procedure gives a factor of 1 there.
+
+A unit of W = 2 um, L = 0.5 um has a factor of 1.285 and a threshold sigma
+of 4.31 mV. Four units a device give an offset sigma of
+sqrt(2 / 4) x 4.31 mV = 3.05 mV for the pair, against 2.37 mV from plain
+Pelgrom scaling. The stretch row allows this estimate plus 20 % (3660 uV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Source
+     - Offset sigma of ``diffpair``
+   * - kit-scaled estimate (``kit::pair_offset_sigma``)
+     - 3.05 mV
+   * - 40 mismatch samples of the extracted pair at tt
+       (``signoff run signoff/tiles.toml``, row ``diffpair_offset_sigma``)
+     - 2.88 mV, largest sample magnitude 5.45 mV
+
+The 40-sample figure lies 5.5 % under the estimate. A sigma taken from 40
+samples has a spread of about 11 %, so the two agree.
 
 The offset of the extracted pair was also simulated once at the supply
 crossings that the specification's ranges allow, with ``signoff sim
