@@ -137,10 +137,12 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
      - an option is unknown, missing, repeated or malformed
    * - ``name``
      - the cell name is that of a leaf in the leaf folder, of a cell already
-       loaded in Magic, or, for a ring, of the cell it holds
+       loaded in Magic or on Magic's search path (the PDK libraries), or, for
+       a ring, of the cell it holds
    * - ``leaf``
      - the leaf folder does not exist, the leaf, its dummy or ``ptap_strip``
-       is missing from it, or the leaf name does not give its size
+       is missing from it, the leaf name does not give its size, or an
+       earlier call in the same Magic run read the leaves from another folder
    * - ``pattern``
      - the pattern is empty, has rows of unequal length or a letter other than
        A and B

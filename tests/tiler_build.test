@@ -106,6 +106,21 @@ test tiler-build-16 {a caller's leaf folder is the one the layout uses} -setup {
     unset env(TILE_LEAFDIR)
 } -result [list 0 {pair_leafdir.gds pair_leafdir.lef pair_leafdir.mag pair_leafdir.rules.txt pair_leafdir.spice} [list [file normalize [file join $scratch leafcopy]]]]
 
+test tiler-build-21 {a pair named after a kit cell on magic's search path is refused} -body {
+    build name_kit
+} -match glob -result {1 {tile pair: name: -name sky130_fd_sc_hd__inv_1 is a cell in */sky130_fd_sc_hd/mag on magic's search path} {}}
+
+test tiler-build-22 {a second call may not take leaves from another folder than the first} -setup {
+    set copy [file join $scratch leafcopy2]
+    file mkdir $copy
+    file copy {*}[glob leaf/*.mag] $copy
+    set env(TILE_LEAFDIR) $copy
+} -body {
+    build two_leafdirs
+} -cleanup {
+    unset env(TILE_LEAFDIR)
+} -result [list 1 "tile pair: leaf: nfet_unit_w2_l05 is already loaded from [file join $root leaf], not from [file normalize [file join $scratch leafcopy2]]" {pair_default.gds pair_default.lef pair_default.mag pair_default.rules.txt pair_default.spice}]
+
 # circular-structure check of the makefile on a magic log
 proc circular {log} {
     set code [catch {exec make -s circular LOG=$log 2>@1} output]

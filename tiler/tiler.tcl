@@ -19,10 +19,30 @@ proc tile {primitive args} {
     }
 }
 
-# magic keeps every cell it has read, so a loaded name would be drawn into or nested
+# magic keeps every cell it has read, and loads a cell found on its search path,
+# so either name would be drawn into or nested
 proc ::tiler::check_loaded {primitive name} {
     if {$name in [cellname list allcells]} {
         refuse name "-name $name is a cell already loaded in magic" $primitive
+    }
+    foreach folder [path search] {
+        if {[file isfile [file join $folder $name.mag]]} {
+            refuse name "-name $name is a cell in $folder on magic's search path" $primitive
+        }
+    }
+}
+
+# a leaf read by an earlier call is not read again, so it must come from the same folder
+proc ::tiler::check_leaves {primitive plan} {
+    set folder [file normalize [dict get $plan leafdir]]
+    foreach leaf [list [dict get $plan leaf] [dict get $plan dummy] ptap_strip] {
+        if {$leaf ni [cellname list allcells]} {
+            continue
+        }
+        set loaded [file normalize [file dirname [cellname list filepath $leaf]]]
+        if {$loaded ne $folder} {
+            refuse leaf "$leaf is already loaded from $loaded, not from $folder" $primitive
+        }
     }
 }
 
@@ -67,6 +87,7 @@ proc ::tiler::tile_pair {args} {
     set plan [plan pair {*}$args]
     set name [dict get $plan name]
     check_loaded pair $name
+    check_leaves pair $plan
 
     start_cell $name [dict get $plan leafdir]
     set core [draw_pair $plan]
