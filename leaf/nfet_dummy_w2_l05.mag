@@ -27,12 +27,12 @@ rect 73 438 107 472
 << locali >>
 rect -17 -5 17 13
 rect 163 -5 197 13
+rect 163 387 197 405
 rect -17 387 17 433
-rect 163 387 197 433
-rect -17 433 197 438
-rect -17 472 197 477
+rect -17 433 123 438
+rect -17 472 123 477
 rect -17 438 73 472
-rect 107 438 197 472
+rect 107 438 123 472
 << viali >>
 rect -17 13 17 387
 rect 163 13 197 387
@@ -40,5 +40,5 @@ rect 163 13 197 387
 rect -26 1 26 399
 rect 154 1 206 399
 << properties >>
-string FIXED_BBOX 0 -60 180 540
+string FIXED_BBOX 0 -60 180 600
 << end >>

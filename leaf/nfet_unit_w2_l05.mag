@@ -40,7 +40,7 @@ rect 73 438 107 472
 << metal1 >>
 rect -26 1 26 399
 rect 154 1 206 399
-rect 64 426 116 500
+rect 64 420 116 568
 << properties >>
-string FIXED_BBOX 0 -60 180 540
+string FIXED_BBOX 0 -60 180 600
 << end >>

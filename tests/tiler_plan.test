@@ -376,19 +376,55 @@ test netlist-3 {no m= anywhere} -body {
 test netlist-4 {unit terminals} -body {
     lsearch -all -inline $lines {X[AB]*}
 } -result {{XA0_0 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB0_1 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB0_2 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA0_3 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB1_0 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA1_1 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XA1_2 da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XB1_3 db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5}}
-test netlist-5 {every dummy has d = g = s on its end column and b on vss} -body {
+test netlist-5 {every dummy is an off device from its end column to vss} -body {
     lmap line [lsearch -all -inline $lines {XD*}] {
         lassign $line instance drain gate source body
-        list $instance [expr {$drain eq $gate && $gate eq $source}] $drain $body
+        list $instance $drain $gate $source $body
     }
-} -result {{XD0_left 1 da vss} {XD0_right 1 da vss} {XD1_left 1 db vss} {XD1_right 1 db vss}}
+} -result {{XD0_left da vss vss vss} {XD0_right da vss vss vss} {XD1_left db vss vss vss} {XD1_right db vss vss vss}}
+
+# the nets of the unit a dummy sits beside, in several patterns
+proc dummy_neighbours {pattern units} {
+    set file [file join $::outdir neighbours.spice]
+    ::tiler::write_netlist [plan $pattern $units] $file
+    set devices {}
+    foreach line [read_lines $file] {
+        if {[string match X* $line]} {
+            dict set devices [lindex $line 0] [lrange $line 1 4]
+        }
+    }
+    set last [expr {[string length [lindex $pattern 0]] - 1}]
+    set wrong {}
+    set shorted {}
+    dict for {instance nets} $devices {
+        lassign $nets drain gate source
+        if {$drain eq $gate && $gate eq $source} {
+            lappend shorted $instance
+        }
+        if {[regexp {^XD(\d+)_(left|right)$} $instance -> row side]} {
+            set col [expr {$side eq "left" ? 0 : $last}]
+            set letter [string index [lindex $pattern $row] $col]
+            lassign [dict get $devices X$letter${row}_$col] unit_drain - unit_source
+            if {$drain ni [list $unit_drain $unit_source]} {
+                lappend wrong $instance
+            }
+        }
+    }
+    list [dict size $devices] $shorted $wrong
+}
+
+test netlist-6 {no device has drain, gate and source on one net, and each dummy shares its neighbour's column} -body {
+    list [dummy_neighbours {ABBA BAAB} 4] \
+        [dummy_neighbours {ABBAABBAABBAABBA BAABBAABBAABBAAB} 16] \
+        [dummy_neighbours {ABBAABBA BAABBAAB ABBAABBA BAABBAAB} 16]
+} -result {{12 {} {}} {36 {} {}} {40 {} {}}}
 
 # rules report
 set report [file join $outdir diffpair.rules.txt]
 ::tiler::write_rules [plan {ABBA BAAB} 4] $report {{routing lengths not yet measured}}
 set text [join [read_lines $report] \n]
 test rules-1 {pattern with dummies} -body {
-    list [string match "*\n  D A B B A D\n  D B A A B D\n*" $text] [string match "*dummies added: 4\n*" $text]
+    list [string match "*\n  D A B B A D\n  D B A A B D\n*" $text] [string match "*dummies added: 4, each off, with gate, outer column and body on vss\n  row 0 left: shared end column on da\n*" $text]
 } -result {1 1}
 test rules-2 {centroid and quadrant rows} -body {
     list [regexp -line {^  A +0 +0 +1 +1 +1 +1$} $text] [regexp -line {^  B +0 +0 +1 +1 +1 +1$} $text]

@@ -1,15 +1,31 @@
 # magic drawing for the planned tiles; coordinates are internal units (5 nm)
-# the device leaves put their contact columns at x 0 and 180, column metal up to y 399,
-# the gate pad metal from 426 to 500 and the abutment box from -60 to 540
 
 namespace eval ::tiler {
-    variable pitch 180
-    variable track_pitch 120
-    variable track_width 60
-    variable via 52
-    variable strip 90
-    variable ring_margin 100
-    variable grid 30
+    variable pitch 180              ;# contact column to contact column of a unit leaf
+    variable grid 30                ;# placement grid of every leaf, 0.15 um
+    variable column_half 26         ;# half width of a contact column's metal 1
+    variable pad_left 64            ;# gate pad metal 1 of a unit leaf, in leaf x
+    variable pad_right 116
+    variable via1 52                ;# via1 contact with its metal enclosure
+    variable via2 56                ;# via2 contact with its metal enclosure
+    variable track_half 28          ;# half width of a metal 2 track, wide enough for via2
+    variable strap_half 35          ;# half width of a metal 3 strap
+    variable strap_pitch 130        ;# metal 3 strap to strap, 0.3 um apart
+    variable strap_end 34           ;# strap end beyond a via2 centre, for met3.4
+    variable band_height 1170       ;# two facing rows and their gate channel
+    variable band_gap 120           ;# field between the diffusions of neighbouring bands
+    variable strip 90               ;# ring width, one ptap_strip
+    variable ring_side 90           ;# dummy outer column centre to ring, keeps diff/tap.3
+    variable ring_end 60            ;# row diffusion edge to ring, keeps diff/tap.3
+    variable boundary_margin 63     ;# ring tap to boundary: psdm grows 0.125 um, plus half of psd.1
+}
+
+# track centres in leaf y, for a row placed as drawn (gates up) and for its flipped
+# partner; the flipped row is the point image with a and b exchanged
+namespace eval ::tiler {
+    variable tracks_up {s 364 da 280 db 196 ga 452 gb 536}
+    variable tracks_down {s 364 db 280 da 196 gb 452 ga 536}
+    variable straps {da 1 db -1 ga 2 gb -2 s 0}
 }
 
 proc ::tiler::rect {layer x1 y1 x2 y2} {
@@ -18,28 +34,24 @@ proc ::tiler::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ::tiler::place {leaf x y {flip 0}} {
+proc ::tiler::place {leaf x y {orientation ""}} {
     variable grid
     if {$x % $grid || $y % $grid} {
         error "tile: grid: $leaf placed at $x $y, off the placement grid of $grid internal units"
     }
     box 0 0 0 0
-    if {$flip} {
-        getcell $leaf v child 0 0 parent ${x}i ${y}i
-    } else {
-        getcell $leaf child 0 0 parent ${x}i ${y}i
-    }
+    getcell $leaf {*}$orientation child 0 0 parent ${x}i ${y}i
 }
 
-proc ::tiler::on_grid {value} {
+proc ::tiler::on_grid {value rounding} {
     variable grid
-    expr {int(floor($value / $grid)) * $grid}
+    set steps [expr {double($value) / $grid}]
+    expr {int($rounding eq "up" ? ceil($steps) : floor($steps)) * $grid}
 }
 
-proc ::tiler::via1 {x y} {
-    variable via
-    set h [expr {$via / 2}]
-    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+proc ::tiler::via {layer size x y} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc ::tiler::comment {text x y} {
@@ -56,180 +68,172 @@ proc ::tiler::port_label {name layer x1 y1 x2 y2 index} {
     port class inout
 }
 
-# track order from each row outward; the bottom order is the point image of the top
-proc ::tiler::pair_tracks {} {
-    return [dict create \
-        top {s da db ga gb} bottom {s db da gb ga} \
-        left {s da ga} right {s db gb}]
+# parent y of a leaf y in row r: even rows are flipped, odd rows are drawn as is
+proc ::tiler::row_y {r leaf_y} {
+    variable band_height
+    variable band_gap
+    set base [expr {-($r / 2) * ($band_height + $band_gap)}]
+    if {$r % 2} {
+        return [expr {$base + $leaf_y}]
+    }
+    return [expr {$base + $band_height - $leaf_y}]
+}
+
+proc ::tiler::track_y {r net} {
+    variable tracks_up
+    variable tracks_down
+    set table [expr {$r % 2 ? $tracks_up : $tracks_down}]
+    row_y $r [dict get $table $net]
 }
 
 proc ::tiler::draw_pair {plan} {
     variable pitch
-    variable track_pitch
-    variable track_width
+    variable column_half
+    variable pad_left
+    variable pad_right
+    variable via1
+    variable via2
+    variable track_half
+    variable strap_half
+    variable strap_pitch
+    variable strap_end
+    variable straps
+    variable ring_side
+    variable ring_end
 
     set n [dict get $plan nunits]
-    set rows [dict get $plan rows]
-    set bands [expr {[llength $rows] / 2}]
-    set tracks [pair_tracks]
-    set band_pitch [expr {21 * $track_pitch}]
-    set half_track [expr {$track_width / 2}]
-
-    # leaf rows, top row of each band as drawn and the bottom one flipped
+    set nrows [llength [dict get $plan rows]]
+    set last [expr {($n + 2) * $pitch}]
+    set centre_x [expr {$last / 2}]
     set unit_at {}
     foreach unit [dict get $plan units] {
         dict set unit_at [dict get $unit row],[dict get $unit col] [dict get $unit letter]
     }
-    for {set b 0} {$b < $bands} {incr b} {
-        set base [expr {-$b * $band_pitch}]
-        foreach flip {0 1} {
-            set y [expr {$flip ? $base - 120 : $base}]
-            place [dict get $plan dummy] 0 $y $flip
-            for {set k 0} {$k < $n} {incr k} {
-                place [dict get $plan leaf] [expr {($k + 1) * $pitch}] $y $flip
-            }
-            place [dict get $plan dummy] [expr {($n + 1) * $pitch}] $y $flip
-        }
-    }
 
-    # side connector positions, mirrored about the array centre
-    set left_edge -26
-    set right_edge [expr {($n + 1) * $pitch + 206}]
-    set connector {}
-    foreach net [dict get $tracks left] j {0 1 2} {
-        dict lappend connector $net [expr {$left_edge - 86 - $track_pitch * $j}]
-    }
-    foreach net [dict get $tracks right] j {0 1 2} {
-        dict lappend connector $net [expr {$right_edge + 86 + $track_pitch * $j}]
-    }
-    set xs {}
-    dict for {net list} $connector { lappend xs {*}$list }
-    set track_x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
-    set track_x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
-
-    # tracks and drops
-    set track_ys {}
-    for {set b 0} {$b < $bands} {incr b} {
-        set base [expr {-$b * $band_pitch}]
-        set top_columns [lindex [dict get $plan columns] [expr {2 * $b}]]
-        set bottom_columns [lindex [dict get $plan columns] [expr {2 * $b + 1}]]
-        set ty {}
-        foreach net [dict get $tracks top] k {0 1 2 3 4} {
-            set y [expr {$base + 620 + $track_pitch * $k}]
-            dict set ty top,$net $y
-            dict lappend track_ys $net $y
-            rect metal2 $track_x1 [expr {$y - $half_track}] $track_x2 [expr {$y + $half_track}]
-        }
-        foreach net [dict get $tracks bottom] k {0 1 2 3 4} {
-            set y [expr {$base - 740 - $track_pitch * $k}]
-            dict set ty bottom,$net $y
-            dict lappend track_ys $net $y
-            rect metal2 $track_x1 [expr {$y - $half_track}] $track_x2 [expr {$y + $half_track}]
-        }
-        for {set c 0} {$c <= $n} {incr c} {
-            set x [expr {($c + 1) * $pitch}]
-            set y [dict get $ty top,[lindex $top_columns $c]]
-            rect metal1 [expr {$x - 26}] [expr {$base + 399}] [expr {$x + 26}] [expr {$y + 32}]
-            via1 $x $y
-            set y [dict get $ty bottom,[lindex $bottom_columns $c]]
-            rect metal1 [expr {$x - 26}] [expr {$base - 519}] [expr {$x + 26}] [expr {$y - 32}]
-            via1 $x $y
-        }
+    # leaves, right dummies mirrored so that their strapped column is outside
+    for {set r 0} {$r < $nrows} {incr r} {
+        set y [row_y $r 0]
+        set flip [expr {$r % 2 ? "" : "v"}]
+        place [dict get $plan dummy] 0 $y $flip
         for {set k 0} {$k < $n} {incr k} {
-            set x [expr {($k + 1) * $pitch + 90}]
-            set gate g[string tolower [dict get $unit_at [expr {2 * $b}],$k]]
-            set y [dict get $ty top,$gate]
-            rect metal1 [expr {$x - 26}] [expr {$base + 426}] [expr {$x + 26}] [expr {$y + 32}]
-            via1 $x $y
-            set gate g[string tolower [dict get $unit_at [expr {2 * $b + 1}],$k]]
-            set y [dict get $ty bottom,$gate]
-            rect metal1 [expr {$x - 26}] [expr {$base - 546}] [expr {$x + 26}] [expr {$y - 32}]
-            via1 $x $y
+            place [dict get $plan leaf] [expr {($k + 1) * $pitch}] $y $flip
+        }
+        place [dict get $plan dummy] $last $y [expr {$r % 2 ? "h" : "180"}]
+    }
+
+    # metal 2 tracks, one set a row, all of one length
+    set x1 [expr {-$track_half}]
+    set x2 [expr {$last + $track_half}]
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach net {s da db ga gb} {
+            set y [track_y $r $net]
+            rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+            dict lappend track_ys $net $y
         }
     }
 
-    # side connectors joining every track of a net
-    dict for {net list} $connector {
+    # contact columns onto their tracks
+    set columns [dict get $plan columns]
+    for {set r 0} {$r < $nrows} {incr r} {
+        set x $pitch
+        foreach net [lindex $columns $r] {
+            via via1 $via1 $x [track_y $r $net]
+            incr x $pitch
+        }
+    }
+
+    # gate pads onto the gate track of their device
+    dict for {place letter} $unit_at {
+        lassign [split $place ,] r k
+        set x [expr {($k + 1) * $pitch + ($pad_left + $pad_right) / 2}]
+        via via1 $via1 $x [track_y $r g[string tolower $letter]]
+    }
+
+    # dummy outer columns to the ring
+    for {set r 0} {$r < $nrows} {incr r} {
+        set y1 [row_y $r 1]
+        set y2 [row_y $r 399]
+        rect metal1 [expr {-$ring_side}] $y1 [expr {-$column_half}] $y2
+        rect metal1 [expr {$last + $column_half}] $y1 [expr {$last + $ring_side}] $y2
+    }
+
+    # metal 3 straps joining the tracks of each net, as point images about the centre
+    set index 0
+    dict for {net slot} $straps {
+        set x [expr {$centre_x + $slot * $strap_pitch}]
         set ys [dict get $track_ys $net]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-        foreach x $list {
-            rect metal1 [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
-            foreach y $ys { via1 $x $y }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $strap_end}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $strap_end}]
+        rect metal3 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2
+        foreach y $ys {
+            via via2 $via2 $x $y
         }
-    }
-
-    # ports at the left ends of the first band's upper tracks and, for the b nets,
-    # at the point images of those places on the last band's lower tracks
-    set last [expr {-($bands - 1) * $band_pitch}]
-    set top_y [expr {620 + $track_pitch * 4 + $half_track}]
-    set bottom_y [expr {$last - 740 - $track_pitch * 4 - $half_track}]
-    foreach net {da db ga gb s} index {1 2 3 4 5} {
-        if {$net in {db gb}} {
-            set y [expr {$last - 740 - $track_pitch * [lsearch [dict get $tracks bottom] $net]}]
-            set x [expr {$track_x2 - 60}]
-        } else {
-            set y [expr {620 + $track_pitch * [lsearch [dict get $tracks top] $net]}]
-            set x $track_x1
-        }
-        port_label $net metal2 $x [expr {$y - $half_track}] \
-            [expr {$x + 60}] [expr {$y + $half_track}] $index
+        port_label $net metal3 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2 [incr index]
     }
 
     # claims for the invariant checker
-    set centre_x [expr {($n + 2) * $pitch / 2}]
-    set centre_y [expr {-60 - ($bands - 1) * $band_pitch / 2}]
+    set top [row_y 0 0]
+    set bottom [row_y [expr {$nrows - 1}] 0]
+    set centre_y [expr {($top + $bottom) / 2}]
     comment "lmt:class:pair" $centre_x $centre_y
     foreach pair [dict get $plan matched] {
         comment "lmt:match:[join $pair :]" $centre_x $centre_y
     }
     foreach unit [dict get $plan units] {
-        set r [dict get $unit row]
-        set b [expr {$r / 2}]
-        set y [expr {-$b * $band_pitch + ($r % 2 ? -320 : 200)}]
         comment "lmt:unit:[dict get $unit letter]" \
-            [expr {([dict get $unit col] + 1) * $pitch + 90}] $y
+            [expr {([dict get $unit col] + 1) * $pitch + $pitch / 2}] [row_y [dict get $unit row] 200]
     }
     foreach dummy [dict get $plan dummies] {
-        set r [dict get $dummy row]
-        set b [expr {$r / 2}]
-        set y [expr {-$b * $band_pitch + ($r % 2 ? -320 : 200)}]
-        set x [expr {[dict get $dummy side] eq "left" ? 90 : ($n + 1) * $pitch + 90}]
-        comment "lmt:dummy" $x $y
+        set x [expr {[dict get $dummy side] eq "left" ? $pitch / 2 : $last - $pitch / 2}]
+        comment "lmt:dummy" $x [row_y [dict get $dummy row] 200]
     }
 
-    return [list $track_x1 $bottom_y $track_x2 $top_y]
+    # inside edge of the ring
+    list [expr {-$ring_side}] [expr {$bottom - $ring_end}] \
+         [expr {$last + $ring_side}] [expr {$top + $ring_end}]
 }
 
-# closed ring of tap strips around a box, centred on it
-proc ::tiler::draw_ring {type bounds} {
+# a strip-wide band of tap from x1 to x2 (or y), whole strips first, then a filler
+# without contact, which the strips' contacts serve
+proc ::tiler::ring_side {axis from to at} {
     variable strip
-    variable ring_margin
+    set position $from
+    while {$position + $strip <= $to} {
+        if {$axis eq "x"} {
+            place ptap_strip $position $at
+        } else {
+            place ptap_strip $at $position
+        }
+        incr position $strip
+    }
+    if {$position < $to} {
+        foreach layer {psubdiff locali metal1} {
+            if {$axis eq "x"} {
+                rect $layer $position $at $to [expr {$at + $strip}]
+            } else {
+                rect $layer $at $position [expr {$at + $strip}] $to
+            }
+        }
+    }
+}
+
+# closed ring of tap outside an inner box on the placement grid, returns its outer box
+proc ::tiler::draw_ring {type inner} {
+    variable strip
     if {$type ne "p"} {
         error "tile ring: type: only -type p is drawn at this release"
     }
-    lassign $bounds x1 y1 x2 y2
-    set step [expr {2 * $strip}]
-    set width [expr {int(ceil(double($x2 - $x1 + 2 * $ring_margin) / $step)) * $step}]
-    set height [expr {int(ceil(double($y2 - $y1 + 2 * $ring_margin) / $step)) * $step}]
-    set left [on_grid [expr {($x1 + $x2 - $width) / 2.0}]]
-    set bottom [on_grid [expr {($y1 + $y2 - $height) / 2.0}]]
-    set right [expr {$left + $width}]
-    set top [expr {$bottom + $height}]
-    for {set x [expr {$left - $strip}]} {$x <= $right} {incr x $strip} {
-        place ptap_strip $x [expr {$bottom - $strip}]
-        place ptap_strip $x $top
-    }
-    for {set y $bottom} {$y < $top} {incr y $strip} {
-        place ptap_strip [expr {$left - $strip}] $y
-        place ptap_strip $right $y
-    }
+    lassign $inner left bottom right top
+    ring_side x [expr {$left - $strip}] [expr {$right + $strip}] [expr {$bottom - $strip}]
+    ring_side x [expr {$left - $strip}] [expr {$right + $strip}] $top
+    ring_side y $bottom $top [expr {$left - $strip}]
+    ring_side y $bottom $top $right
     comment "lmt:ring:$type" [expr {$right + $strip / 2}] [expr {$top + $strip / 2}]
 
-    # body port on a piece of top-level metal over the first strip
+    # body port on a piece of top-level metal over the upper left corner
     set x [expr {$left - $strip}]
     rect metal1 $x $top [expr {$x + $strip}] [expr {$top + $strip}]
     port_label vss metal1 $x $top [expr {$x + $strip}] [expr {$top + $strip}] 6
-    return [list [expr {$left - $strip}] [expr {$bottom - $strip}] \
-                 [expr {$right + $strip}] [expr {$top + $strip}]]
+    list [expr {$left - $strip}] [expr {$bottom - $strip}] \
+         [expr {$right + $strip}] [expr {$top + $strip}]
 }

@@ -264,10 +264,10 @@ proc ::tiler::write_netlist {plan file} {
         lappend lines "X$letter${row}_$col d$device_net g$device_net s vss $device"
     }
 
-    # dummies are shorted on their shared column, so netgen drops them
+    # each dummy is an off device from its shared end column to the body net
     foreach dummy [dict get $plan dummies] {
         dict with dummy {}
-        lappend lines "XD${row}_$side $net $net $net vss $device"
+        lappend lines "XD${row}_$side $net vss vss vss $device"
     }
     lappend lines .ends
     write_text $file $lines
@@ -285,9 +285,9 @@ proc ::tiler::write_rules {plan file {extra {}}} {
     }
     lappend lines ""
 
-    lappend lines "dummies added: [llength [dict get $plan dummies]]"
+    lappend lines "dummies added: [llength [dict get $plan dummies]], each off, with gate, outer column and body on vss"
     foreach dummy [dict get $plan dummies] {
-        lappend lines "  row [dict get $dummy row] [dict get $dummy side] on net [dict get $dummy net]"
+        lappend lines "  row [dict get $dummy row] [dict get $dummy side]: shared end column on [dict get $dummy net]"
     }
     lappend lines ""
 
