@@ -51,7 +51,7 @@ test tiler-build-6 {an off-centre pattern is refused inside magic, and nothing i
 
 test tiler-build-7 {an unknown primitive is refused, and nothing is written} -body {
     build unknown
-} -result {1 {tile mirror: primitive: unknown primitive, expected pair or ring} {}}
+} -result {1 {tile mirror: primitive: unknown primitive, expected pair, ring or abut} {}}
 
 test tiler-build-8 {the built netlist repeats every unit and writes no m=} -body {
     set channel [open build/tiles/diffpair.spice]

@@ -1,0 +1,1 @@
+tile abut -name abut_zero -cell diffpair -columns 0 -rows 2

@@ -1,0 +1,1 @@
+tile abut -name abut_flat -cell diffpair -columns 2

@@ -1,0 +1,1 @@
+tile abut -name abut_self -cell abut_self -columns 2 -rows 2

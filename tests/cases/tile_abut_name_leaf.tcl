@@ -1,0 +1,1 @@
+tile abut -name ptap_strip -cell diffpair -columns 2 -rows 2

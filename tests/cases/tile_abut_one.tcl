@@ -1,0 +1,1 @@
+tile abut -name abut_one -cell diffpair -columns 1 -rows 1
