@@ -10,7 +10,7 @@ VIEWS := .mag .gds .lef .spice .rules.txt
 CIRCULAR = grep -i -B1 -A1 circular "$(1)"; test $$? -eq 1
 DROP = rm -f $(addprefix build/tiles/$*,$(VIEWS))
 
-.PHONY: all test signoff views clean circular
+.PHONY: all test signoff views pictures clean circular
 
 all: $(BUILT)
 
@@ -20,13 +20,18 @@ build/tiles/%.mag: tiles/%.tcl $(LEAVES) $(TILER)
 	@{ $(call CIRCULAR,build/log/$*.log); } || { $(DROP); exit 1; }
 	@test -s build/tiles/$*.gds && test -s build/tiles/$*.lef && test -s build/tiles/$*.spice || { $(DROP); exit 1; }
 
+# an abutment tile reads the tile that it repeats
+build/tiles/diffpair_abut.mag: build/tiles/diffpair.mag
+
 # make circular LOG=FILE
 circular:
 	@$(call CIRCULAR,$(LOG))
 
 test: all
 	tclsh tests/all.tcl
+	python3 -m pytest -q -p no:cacheprovider tests
 	tclsh check/leaves_placed.tcl signoff/tiles.toml leaf build/tiles signoff/pending
+	status=0; for tile in $(TILES); do python3 check/boundary.py build/tiles/$$tile.gds build/tiles/$$tile.lef || status=1; done; exit $$status
 
 signoff: all
 	signoff run signoff/tiles.toml
@@ -38,6 +43,10 @@ views: all
 	  cp build/tiles/$$tile.spice netlist/; \
 	  cp build/tiles/$$tile.rules.txt reports/; \
 	done
+
+# layout pictures for the manual
+pictures: all
+	klayout -zz -r doc/pictures/render.py -rd gds=build/tiles/diffpair.gds -rd png=doc/pictures/diffpair.png
 
 clean:
 	rm -rf build
