@@ -230,6 +230,65 @@ pending list.
        the hand value) and the comparison of estimate and 40 samples
        in the library manual. The sizing script's printed estimate is
        pending: release1:sizing.
+   * - 15
+     - Finding 8 assumed that a dummy tied to the body shorts the end
+       drain. It does not: with its gate and outer column on the body
+       net, the dummy is an off device from the drain to the body.
+       Strapping all three terminals to the drain instead adds 5.8 fF
+       a drain for two dummies at 0.6 V against 1.6 fF, and netgen
+       drops the shorted devices, so a wrongly connected dummy passes
+       LVS.
+     - moderate
+     - Every dummy is held off, with its gate and outer column on the
+       body net of its well, and the schematic lists it as an off
+       device from the end column to the body net.
+     - Sign-off LVS of every tile with its dummies counted (12 devices
+       in ``diffpair``), ``tests/tiler_plan.test`` netlist-5 and
+       netlist-6 (no device with drain, gate and source on one net,
+       each dummy on the column of the unit beside it), and the drain
+       capacitance of the extracted pair at 0.6 V (19.6 fF before,
+       13.1 fF after, ``tests/cases/diffpair_drain_cap.toml`` through
+       ``signoff sim`` at tt).
+   * - 16
+     - ``diffpair`` took 175 um2 with 4.6 % of it gate area. A third of
+       the cell was ten metal 2 tracks outside the rows, a fifth was a
+       ring rounded up to whole strips, and a four-row tile of 16 units
+       took 316 um2 against 220 um2 for two rows of eight. The ring
+       implant lay 0.125 um outside the LEF, so an abutted cell could
+       fail DRC.
+     - moderate
+     - Source and drain tracks run over the diffusion, facing rows
+       share one gate channel, the source track lies between the drain
+       and gate tracks, the ring is drawn to fit, and the boundary
+       covers every layer with half its spacing rule to spare.
+     - The area figures of ``signoff run signoff/tiles.toml``
+       (``diffpair`` 62.5 um2 against the project's row of 100 um2),
+       the goal ``diffpair16_row_ratio`` and ``check/boundary.py`` on
+       every tile in ``make test``.
+   * - 17
+     - A boundary on the outermost layer does not make abutted tiles
+       clean. Two p+ rings whose implant reaches the boundary put their
+       taps 0.25 um apart against 0.27 um (difftap.3). Two deep n-well
+       tiles abutted put their deep n-wells 0.8 um apart against
+       6.3 um, and two n-well rings on different nets merge and short
+       the top plates of the boost capacitors.
+     - serious
+     - The boundary lies outside each layer by half its spacing rule.
+       Rings of one type and net may share a strip, and all pockets of
+       a block share one deep n-well.
+     - ``check/boundary.py`` with its cases in ``tests/test_boundary.py``
+       (an implant 0.13 um from the boundary fails), and sign-off DRC
+       and LVS of ``diffpair_abut``, four ``diffpair`` tiles abutted
+       side by side and stacked. The p and n and the n-well cases wait
+       for the pfet side of the library: library:leaf:ntap_strip.
+   * - 19
+     - The outputs table of the plan still said "dummies shorted". A
+       generator that followed it would write dummies that netgen drops,
+       and every tile would fail LVS against its off dummies.
+     - moderate
+     - The table names an off device to the body net.
+     - The outputs table of the library manual and sign-off LVS of
+       every tile.
    * - S1
      - The startup bench passes a switch that never starts. From
        discharged capacitors with a 0.4 V differential input, a latch

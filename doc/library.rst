@@ -23,9 +23,11 @@ this grid.
    * - ``nfet_unit_w2_l05``
      - one ``nfet_01v8`` finger, W = 2 um, L = 0.5 um, with a full contact
        column (licon, li, mcon and a 0.26 um metal 1 strip) on each edge and
-       the gate contact above the diffusion
+       the gate contact above the diffusion, under a metal 1 pad 0.74 um tall
+       that two gate tracks can reach
    * - ``nfet_dummy_w2_l05``
-     - the same finger with its gate strapped in li to both of its columns
+     - the same finger without a pad, its gate strapped in li to its left
+       column
    * - ``ptap_strip``
      - a 0.45 um square of p+ substrate tap with one contact, li and metal 1
        over its whole area, so that strips abut into a continuous ring
@@ -34,13 +36,15 @@ The size of a device leaf is part of its name. In W and L a leading 0 stands
 for "0." and ``p`` for a decimal point, so ``l015`` is 0.15 um and ``w2p5`` is
 2.5 um. The abutment box of a device leaf (its ``FIXED_BBOX``) runs from the
 centre of one contact column to the centre of the other, 0.9 um, so
-neighbouring units share a column whose shapes coincide exactly. It extends
-0.3 um below the diffusion, so two rows that meet flipped keep 0.6 um of field
-between their diffusions.
+neighbouring units share a column whose shapes coincide exactly.
 
-A dummy never connects to a rail. It shares the end column of its row and
-takes that column's net on all three terminals, so it adds no connection that
-the schematic lacks and netgen drops it as a shorted device.
+A dummy shares the end column of its row with the last unit and is held off.
+Its gate and its outer column are tied to ``vss``, the body net of the
+substrate. It therefore loads the end column with its junction only and forms
+no forward-biased junction. The right-hand dummy of a row is placed mirrored,
+so that its strapped column is always outside. The schematic lists every
+dummy as an off ``nfet_01v8`` from the end column to ``vss``, so LVS counts
+the dummies and fails on a wrongly tied one.
 
 A leaf is not checked on its own. Sign-off judges it in DRC and LVS where it
 is placed, so every leaf under ``leaf/`` must be placed in a cell that
@@ -59,6 +63,7 @@ each file in Magic through ``tiler/build.tcl``.
 
    tile pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
    tile ring -name NAME -type p -cell CELL
+   tile abut -name NAME -cell CELL -columns C -rows R
 
 ``-units`` is the unit count of each device. ``-pattern`` is a list of rows,
 top row first, one letter a unit. Dummies are never written in the pattern.
@@ -93,31 +98,101 @@ ends of every row.
    * - ``vss``
      - substrate body and guard ring
 
-Rows are placed in bands of two. The upper row of a band is placed as drawn
-with its gate contacts up, and the lower row is flipped. Each row is strapped
-in metal 1 to its own five horizontal metal 2 tracks, above the upper row and
-below the lower one. The tracks above run ``s``, ``da``, ``db``, ``ga``,
-``gb`` from the row outward and the tracks below run ``s``, ``db``, ``da``,
-``gb``, ``ga``, so that the routing of A is the point image of the routing of B
-about the array centre. Vertical metal 1 connectors beside the array join the
-tracks of each net, ``s``, ``da`` and ``ga`` on the left and ``s``, ``db`` and
-``gb`` on the right at mirrored distances. Every track spans the full width,
-so the tracks of matched nets have equal length and via count. Metal 3 and
-above are left free.
+Rows are placed in bands of two that face a shared gate channel. The upper
+row of a band is flipped, with its gate contacts down, and the lower row is
+placed as drawn, with its gate contacts up. Bands are stacked 0.6 um apart.
 
-The ports of ``da``, ``ga`` and ``s`` are labelled at the left end of the
-upper tracks of the first band. The ports of ``db`` and ``gb`` are at the point
-images of those places, on the lower tracks of the last band.
+The source and drain tracks run in metal 2 over the diffusion of each row,
+with vias straight onto the contact columns. From the gate side outward they
+are ``s``, ``da``, ``db`` over a lower row and ``s``, ``db``, ``da`` over an
+upper row, so that no drain track runs beside a gate track. The gate tracks
+run in the channel over the pads of the units, two for each row, with
+``ga`` next to the diffusion of a lower row and ``gb`` next to the diffusion
+of an upper row. Each pad has a via onto the track of its own device. Every
+metal 2 track spans the full row.
 
-Ring
-~~~~
+Metal 3 straps join the tracks of each net across the rows. The ``s`` strap
+lies on the vertical centre line, the ``da`` and ``db`` straps 0.65 um to
+either side of it and the ``ga`` and ``gb`` straps 1.3 um to either side. The
+routing of A is therefore the point image of the routing of B about the array
+centre, with equal length, width and via count on every layer. Each strap is
+the port of its net. Metal 4 and above are left free.
 
-Every tiled cell is enclosed in a closed ring of ``ptap_strip`` squares, at
-least 0.5 um from the outermost shape and centred on the cell, with sides that
-are multiples of 0.9 um. The ``vss`` port is labelled on the upper left
-corner strip. ``tile ring`` draws the same ring around an existing cell. Only
+The drawing numbers are kept in one table at the top of ``tiler/draw.tcl``,
+one value a line with its label.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Quantity
+     - Value
+     - Set by
+   * - metal 2 track width
+     - 0.28 um
+     - a via2 on every track
+   * - metal 3 strap width and pitch
+     - 0.35 um, 0.65 um
+     - met3.4 enclosure of via2, met3.2 spacing
+   * - band height
+     - 5.85 um
+     - two 2 um rows and two pads with 0.14 um between them, on the
+       placement grid
+   * - field between bands
+     - 0.6 um
+     - two poly end caps and poly.2, on the placement grid
+   * - dummy column to ring
+     - 0.45 um
+     - diff/tap.3 from the dummy's diffusion
+   * - row end to ring
+     - 0.3 um
+     - diff/tap.3
+   * - ring to boundary
+     - 0.315 um
+     - the psdm that Magic grows 0.125 um around the tap, plus half of psdm.1
+
+Array
+~~~~~
+
+``tile abut`` places R rows of C instances of a tile that is already built, so
+that the boundaries of neighbouring instances touch exactly. The pitch is the
+width and height of the boundary of CELL, which is its ``FIXED_BBOX`` when set
+and its bounding box otherwise. Row 0 is at the top, and instance I is placed
+in column I mod C of row I / C. The array gets its own ``FIXED_BBOX`` over all
+instances. CELL is read from the output folder, so it must be built first, by
+its own ``make`` target or by an earlier call in the same Magic run. Its layout
+ports and the ``.subckt`` line of its netlist must name the same nets.
+
+Every port of every instance is labelled in the array on top-level metal over
+the instance's port and is named NET_I (``da_0``, ``db_0`` and so on up to
+``s_3``). The body net ``vss`` remains one port, labelled on the ring of each
+instance, because every ring taps the same substrate. The netlist holds one X
+line an instance and a copy of the subcircuit of CELL, so LVS of the array
+needs no other cell. ``diffpair_abut`` is a 2 x 2 array of ``diffpair``, so
+it holds one abutment side by side and one stacked. The boundary of a tile is
+not a multiple of the 0.15 um placement grid, so the leaves of the later
+instances of an array lie off that grid. They stay on the 5 nm manufacturing
+grid.
+
+Ring and boundary
+~~~~~~~~~~~~~~~~~
+
+Every tiled cell is enclosed in a closed p+ ring to ``vss``, drawn to fit the
+routed core at the spacings above. Each side is made of ``ptap_strip`` leaves
+from its start, and the part shorter than a strip at its end is painted as
+tap, li and metal 1 without a contact, which the neighbouring strips serve.
+The outer column of every dummy is joined to the ring in metal 1. The ``vss``
+port is labelled on the upper left corner of the ring. ``tile ring`` draws the
+same ring 0.45 um outside the bounding box of an existing cell. Only
 ``-type p`` is drawn at this release, because the n-well tap strip does not
 exist yet.
+
+The boundary of a tile (its ``FIXED_BBOX``, which is also the LEF size) lies
+outside every drawn layer by at least half the spacing rule of that layer, so
+that two tiles abutted at their boundaries are DRC clean. The implant sets the
+margin. ``check/boundary.py`` measures the least margin of every GDS layer of
+a built tile against the LEF boundary and fails below half the layer's
+spacing rule. ``make test`` runs it on every tile.
 
 Refusals
 ~~~~~~~~
@@ -132,13 +207,13 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
    * - Rule
      - Refused when
    * - ``primitive``
-     - the primitive is not ``pair`` or ``ring``
+     - the primitive is not ``pair``, ``ring`` or ``abut``
    * - ``option``
      - an option is unknown, missing, repeated or malformed
    * - ``name``
      - the cell name is that of a leaf in the leaf folder, of a cell already
        loaded in Magic or on Magic's search path (the PDK libraries), or, for
-       a ring, of the cell it holds
+       a ring or an array, of the cell it holds
    * - ``leaf``
      - the leaf folder does not exist, the leaf, its dummy or ``ptap_strip``
        is missing from it, the leaf name does not give its size, or an
@@ -164,6 +239,16 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
        pattern itself, so the routing of A could not be the point image of the
        routing of B (``ABBA BAAB BAAB ABBA`` is refused, ``ABBA BAAB ABBA
        BAAB`` is accepted)
+   * - ``shape``
+     - a 1 x 1 array is asked for, which has no abutment
+   * - ``cell``
+     - the cell of an array is not built (its ``.mag`` or ``.spice`` is
+       missing from the output folder), is already loaded in Magic from
+       another folder, has no complete ``.subckt`` in its netlist, or has a
+       boundary that is not four integers with a positive width and height
+   * - ``port``
+     - the cell of an array has no port, a port labelled on a layer other
+       than metal 1 to 5, or layout ports that differ from its ``.subckt``
    * - ``grid``
      - a leaf would be placed off the 0.15 um grid
    * - ``type``
@@ -187,10 +272,11 @@ A call writes into ``build/tiles/``:
    * - ``NAME.lef``
      - LEF abstract written by Magic
    * - ``NAME.spice``
-     - schematic netlist, one kit device a unit and each dummy shorted
+     - schematic netlist, one kit device a unit and one off device a dummy
    * - ``NAME.rules.txt``
-     - pattern with dummies, centroid offset and quadrant counts of each
-       device, ring type, and the matched nets with their routing rule
+     - pattern with dummies and their nets, centroid offset and quadrant
+       counts of each device, ring type, and the matched nets with their
+       routing rule
 
 The LEF, netlist and report of every tiled cell are committed under ``lef/``,
 ``netlist/`` and ``reports/`` by ``make views``. Sign-off compares each
@@ -224,8 +310,56 @@ Reference pair
 --------------
 
 ``diffpair`` is tiled as ABBA over BAAB, 4 units a device (W = 8 um,
-L = 0.5 um a device). The cell measures 11.7 um by 14.4 um (175 um2 in the
-area figure of ``signoff run signoff/tiles.toml``).
+L = 0.5 um a device). Two tiles of 16 units a device show how the layout
+scales with the number of rows, and ``diffpair_abut`` holds four ``diffpair``
+tiles abutted at their boundaries.
+
+.. image:: pictures/diffpair.png
+   :width: 60 %
+
+The picture is rendered from the built GDS by ``make pictures``
+(``doc/pictures/render.py`` in KLayout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Tile
+     - Pattern
+     - Size (um)
+     - Area (um2)
+   * - ``diffpair``
+     - ABBA over BAAB
+     - 7.83 x 7.98
+     - 62.48
+   * - ``diffpair16_2row``
+     - two rows of 16
+     - 18.63 x 7.98
+     - 148.67
+   * - ``diffpair16_4row``
+     - four rows of 8
+     - 11.43 x 14.43
+     - 164.93
+   * - ``diffpair_abut``
+     - 2 x 2 ``diffpair``
+     - 15.66 x 15.96
+     - 249.93
+
+The areas are the figures of ``signoff run signoff/tiles.toml``, taken over
+the boundary. The first drawing of ``diffpair``, with its tracks outside the
+rows and a ring in whole strips, took 175.07 um2 in the same figure. The
+project's row ``diffpair_area`` holds the pair to 100 um2. The goal
+``diffpair16_row_ratio`` asks the four-row tile for at most 1.1 times the
+two-row one and reads 1.109, which stays on the pending list. Four rows need
+a second gate channel and a 0.6 um field between the bands, and the 0.15 um
+placement grid does not let either shrink.
+
+The dummies now load the drains with their junction only. The capacitance of
+``da`` at 0.6 V, with every other port held, was simulated on the extracted
+pair at tt with ``signoff sim tests/cases/diffpair_drain_cap.toml drain_cap
+--corner tt``. It reads 13.1 fF, against 19.6 fF for the first drawing, whose
+dummies had all three terminals on the drain. The wiring part of it, summed
+from the extracted netlist, fell from 9.0 fF to 5.6 fF.
 
 Its bench ``bench/diffpair.sp`` holds both drains at ``vdd``, feeds the source
 from an ideal 20 uA tail and sets the input common mode to two thirds of
@@ -297,14 +431,18 @@ Pelgrom scaling. The stretch row allows this estimate plus 20 % (3660 uV).
      - 3.05 mV
    * - 40 mismatch samples of the extracted pair at tt
        (``signoff run signoff/tiles.toml``, row ``diffpair_offset_sigma``)
-     - 2.88 mV, largest sample magnitude 5.45 mV
+     - 2.73 mV
 
-The 40-sample figure lies 5.5 % under the estimate. A sigma taken from 40
-samples has a spread of about 11 %, so the two agree.
+The 40-sample figure lies 10 % under the estimate. A sigma taken from 40
+samples has a spread of about 11 %, so the two agree. The first drawing of
+the pair read 2.88 mV on the same seeds, with the largest sample at 5.45 mV.
+The seeds follow the order of the devices in the extracted netlist, which
+changed with the drawing.
 
 The offset of the extracted pair was also simulated once at the supply
 crossings that the specification's ranges allow, with ``signoff sim
-signoff/tiles.toml diffpair --corner CORNER --at vdd=V``.
+signoff/tiles.toml diffpair --corner CORNER --at vdd=V`` on the present
+drawing. At the five sign-off corners it reads 0.000016 to 0.000018 uV.
 
 .. list-table::
    :header-rows: 1
@@ -315,16 +453,16 @@ signoff/tiles.toml diffpair --corner CORNER --at vdd=V``.
      - ``offset_abs_uv``
    * - slow and cold at the high supply
      - ss_cold, 1.89 V
-     - 0.0014
+     - 0.000015
    * - slow and hot at the high supply
      - ss_hot, 1.89 V
-     - 0.0011
+     - 0.000017
    * - fast and hot at the low supply
      - ff_hot, 1.71 V
-     - 0.0012
+     - 0.000019
    * - fast and cold at the low supply
      - ff_cold, 1.71 V
-     - 0.0015
+     - 0.000018
 
 The crossing of passives against transistors does not apply to this bench,
 because the pair holds no kit resistor or capacitor and its extracted wiring

@@ -8,10 +8,10 @@ The first tiled cell is `diffpair`, a shared-source nfet pair of 4 units a devic
 
 ```
 make        # builds every tiled layout, netlist, GDS, LEF and report into build/
-make test   # runs the Tcl tests and checks that every leaf is placed in a signed-off cell
+make test   # runs the Tcl and Python tests, then checks every built tile's leaves and boundary
 ```
 
-`make signoff` runs the sign-off of the library, and `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile.
+`make signoff` runs the sign-off of the library, `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile, and `make pictures` renders the layout pictures of the manual.
 
 ## Tools
 
@@ -20,9 +20,10 @@ make test   # runs the Tcl tests and checks that every leaf is placed in a signe
 | `signoff` | sign-off: DRC, LVS, extraction, the project's benches at the corners, and the comparison with the locked limits |
 | Magic 8.3 | leaf cells, tiling, GDS and LEF |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
+| KLayout Python module | the boundary check of every tile and the layout pictures |
 | ngspice 45 | benches |
 | tclsh 8.6 with tcltest | tiler planning and tests |
-| Python with numpy and scipy | measurement post-processing |
+| Python with numpy, scipy and pytest | measurement post-processing and its tests |
 
 The sky130A PDK is expected under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
