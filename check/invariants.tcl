@@ -1,0 +1,185 @@
+# magic -dnull -noconsole -rcfile RC check/invariants.tcl CELL.mag OUTDIR
+# writes OUTDIR/CELL.txt and exits 1 when a rule fails or the cell cannot be checked
+
+set here [file dirname [file normalize [info script]]]
+foreach part {layout_text rules ring symmetry} {
+    source [file join $here $part.tcl]
+}
+
+# rules that apply to each claimed class, and why the others do not
+namespace eval ::invariants {
+    variable applies {
+        pair {dummies centroid ring symmetry}
+    }
+    variable not_applicable {
+        abut "an array of abutted tiles, each of which is checked as its own tile"
+    }
+    variable leafdir leaf
+}
+
+# flatten into the work folder, extract, and save the shapes of each claimed net
+proc ::invariants::magic_stage {path work} {
+    variable leafdir
+    set cell [file rootname [file tail $path]]
+    if {![file isfile $path]} {
+        error "layout $path is missing"
+    }
+    read_mag $path 0
+
+    # the saved tile names its leaves by a path relative to where it was built,
+    # so the leaves are read first and the uses find them by name
+    addpath $leafdir
+    foreach leaf [glob -nocomplain -directory $leafdir *.mag] {
+        load $leaf
+    }
+    load $path
+    flatten ${cell}_flat
+    load ${cell}_flat
+    file mkdir $work
+    set back [pwd]
+    cd $work
+    save ${cell}_flat
+    extract all
+    cd $back
+
+    set flat [read_mag [file join $work ${cell}_flat.mag]]
+    set nets {}
+    set claims [claims [dict get $flat labels]]
+    if {[dict exists $claims match]} {
+        foreach claim [dict get $claims match] {
+            foreach net [split [lindex $claim 0] :] {
+                dict set nets $net [net_shapes ${cell}_flat [dict get $flat labels] $net $work]
+            }
+        }
+    }
+    list $flat [read_ext [file join $work ${cell}_flat.ext]] $nets
+}
+
+# magic's findlabel needs a window, so the box is set on the label that was read
+proc ::invariants::net_shapes {cell labels net work} {
+    set found [lsearch -inline -index 5 -exact $labels $net]
+    if {$found eq ""} {
+        error "claimed net $net has no label in $cell"
+    }
+    lassign $found layer x1 y1 x2 y2
+    load $cell
+    box ${x1}i ${y1}i ${x2}i ${y2}i
+    select clear
+    select net $layer
+
+    # select save writes its file at once, into the current folder
+    set back [pwd]
+    cd $work
+    cellname timestamp __SELECT__ 0
+    select save ${cell}_$net
+    cd $back
+    dict get [read_mag [file join $work ${cell}_$net.mag]] layers
+}
+
+# every rule of the claimed class on the read layout: {verdicts lines}
+proc ::invariants::check_cell {flat extraction nets} {
+    variable applies
+    variable not_applicable
+    set layers [dict get $flat layers]
+    set claims [claims [dict get $flat labels]]
+    if {![dict exists $claims class]} {
+        error "the cell holds no class claim"
+    }
+    set class [lindex [dict get $claims class] 0 0]
+    set verdicts {}
+    set lines [list "class $class"]
+    if {[dict exists $not_applicable $class]} {
+        foreach rule {dummies centroid ring symmetry} {
+            dict set verdicts $rule n/a
+            lappend lines "" "rule $rule: not applicable, [dict get $not_applicable $class]"
+        }
+        return [list $verdicts $lines]
+    }
+    if {![dict exists $applies $class]} {
+        error "no rules are known for class $class"
+    }
+
+    set devices [mark_devices [place_devices $extraction $layers] $claims]
+    if {[llength $devices] == 0} {
+        error "the cell holds no device"
+    }
+    foreach rule [dict get $applies $class] {
+        switch -- $rule {
+            dummies { lassign [dummy_rule $devices $layers] verdict text }
+            centroid { lassign [centroid_rule $devices] verdict text }
+            ring { lassign [ring_rule $layers $devices] verdict text }
+            symmetry { lassign [symmetry_rule $nets $devices $claims] verdict text }
+        }
+        dict set verdicts $rule $verdict
+        lappend lines "" "rule $rule: $verdict" {*}$text
+    }
+    list $verdicts $lines
+}
+
+proc ::invariants::ring_rule {layers devices} {
+    set types [lsort -unique [lmap device $devices {dict get $device type}]]
+    if {[llength $types] != 1} {
+        error "devices of types [join $types {, }] share one ring"
+    }
+    set gates [lmap device $devices {list [dict get $device type] {*}[dict get $device rect]}]
+    set result [ring_check $layers $gates [ring_type_for [lindex $types 0]]]
+    list [expr {[dict get $result verdict] eq "closed" ? "pass" : "fail"}] \
+        [list "  [dict get $result text]"]
+}
+
+# matched nets compared as images about the centre of the units
+proc ::invariants::symmetry_rule {nets devices claims} {
+    if {![dict exists $claims match]} {
+        error "the cell claims no matched nets"
+    }
+    set xs {}
+    set ys {}
+    foreach device $devices {
+        if {[dict get $device role] eq "unit"} {
+            lassign [dict get $device rect] x1 y1 x2 y2
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        }
+    }
+    set centre [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] \
+                     [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+    set lines {}
+    set faults 0
+    foreach claim [dict get $claims match] {
+        lassign [split [lindex $claim 0] :] first second
+        set result [symmetry_compare [dict get $nets $first] [dict get $nets $second] $centre]
+        if {![dict get $result pass]} {
+            incr faults
+        }
+        lappend lines "  $first and $second:"
+        foreach line [split [dict get $result text] \n] {
+            lappend lines "    $line"
+        }
+    }
+    list [expr {$faults ? "fail" : "pass"}] $lines
+}
+
+proc ::invariants::report {path cell source lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "invariants of $cell, measured on $source"
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+set path [lindex $argv end-1]
+set outdir [lindex $argv end]
+set cell [file rootname [file tail $path]]
+set status 1
+if {[catch {
+    lassign [::invariants::magic_stage $path [file join $outdir work $cell]] flat extraction nets
+    lassign [::invariants::check_cell $flat $extraction $nets] verdicts lines
+    set failed [dict keys [dict filter $verdicts value fail]]
+    lappend lines "" "verdict: [expr {[llength $failed] ? "FAIL, [join $failed {, }]" : "pass"}]"
+    set status [expr {[llength $failed] > 0}]
+} message]} {
+    set lines [list "error: $message" "" "verdict: FAIL, the cell could not be checked"]
+}
+::invariants::report [file join $outdir $cell.txt] $cell $path $lines
+puts [join $lines \n]
+exit $status

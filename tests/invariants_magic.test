@@ -1,0 +1,98 @@
+package require tcltest 2.5
+namespace import ::tcltest::test
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+
+# run the checker on a layout: {exit-code report}
+proc check {path} {
+    set code 0
+    if {[catch {exec {*}$::magic check/invariants.tcl $path $::scratch 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] end]
+    }
+    set report [file join $::scratch [file rootname [file tail $path]].txt]
+    set text ""
+    if {[file exists $report]} {
+        set channel [open $report]
+        set text [string trim [read $channel]]
+        close $channel
+    }
+    list $code $text
+}
+
+# a copy of the built pair, changed by a script or a text substitution
+proc damaged {name {script ""} {map {}}} {
+    set copy [file join $::scratch $name.mag]
+    file copy -force build/tiles/diffpair.mag $copy
+    if {$script ne ""} {
+        exec [info nameofexecutable] $script $copy
+    }
+    if {[llength $map]} {
+        set channel [open $copy]
+        set text [string map $map [read $channel]]
+        close $channel
+        set channel [open $copy w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $copy
+}
+
+proc verdicts {text} {
+    regexp -all -inline -line {^rule \S+ \S+$|^verdict: .*$} $text
+}
+
+test invariants-magic-1 {the built pair passes every rule} -body {
+    lassign [check build/tiles/diffpair.mag] code text
+    list $code [verdicts $text]
+} -result {0 {{rule dummies: pass} {rule centroid: pass} {rule ring: pass} {rule symmetry: pass} {verdict: pass}}}
+
+test invariants-magic-2 {a removed outer dummy fails the dummy rule} -body {
+    lassign [check [damaged no_dummy tests/faults/remove_dummy.tcl]] code text
+    list $code [lindex [verdicts $text] 0] [regexp {DABBA: FAIL, last device} $text]
+} -result {1 {rule dummies: fail} 1}
+
+test invariants-magic-3 {a ring cut narrower than a leaf pitch fails the ring rule} -body {
+    lassign [check [damaged open_ring tests/faults/break_ring.tcl]] code text
+    list $code [lindex [verdicts $text] 2] [regexp {open ring, p expected} $text]
+} -result {1 {rule ring: fail} 1}
+
+test invariants-magic-4 {a claimed net without a label fails} -body {
+    check [damaged wrong_claim "" {lmt:match:da:db lmt:match:da:dq}]
+} -result {1 {invariants of wrong_claim, measured on */wrong_claim.mag
+error: claimed net dq has no label in wrong_claim_flat
+
+verdict: FAIL, the cell could not be checked}} -match glob
+
+test invariants-magic-5 {a cell without a class claim fails} -body {
+    lindex [split [lindex [check [damaged no_class "" {lmt:class:pair lmt:note:pair}]] 1] \n] 1
+} -result {error: the cell holds no class claim}
+
+test invariants-magic-6 {a class with no known rules fails} -body {
+    lindex [split [lindex [check [damaged odd_class "" {lmt:class:pair lmt:class:nokit}]] 1] \n] 1
+} -result {error: no rules are known for class nokit}
+
+test invariants-magic-7 {a missing layout fails} -body {
+    lassign [check [file join $scratch absent.mag]] code text
+    list $code [lindex [split $text \n] 1]
+} -match glob -result {1 {error: layout */absent.mag is missing}}
+
+test invariants-magic-8 {a garbled layout fails} -body {
+    lassign [check tests/cases/invariants/garbled_rect.mag] code text
+    list $code [lindex [split $text \n] 1]
+} -match glob -result {1 {error: *"0 0 90" is not a rectangle}}
+
+test invariants-magic-9 {an array of abutted tiles names every rule as not applicable} -body {
+    lassign [check build/tiles/diffpair_abut.mag] code text
+    list $code [llength [regexp -all -inline -line {^rule \S+ not applicable, an array of abutted tiles} $text]]
+} -result {0 4}
+
+file delete -force $scratch
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]
