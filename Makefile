@@ -10,7 +10,7 @@ VIEWS := .mag .gds .lef .spice .rules.txt
 CIRCULAR = grep -i -B1 -A1 circular "$(1)"; test $$? -eq 1
 DROP = rm -f $(addprefix build/tiles/$*,$(VIEWS))
 
-.PHONY: all test signoff views pictures clean circular
+.PHONY: all test invariants signoff views pictures clean circular
 
 all: $(BUILT)
 
@@ -27,7 +27,15 @@ build/tiles/diffpair_abut.mag: build/tiles/diffpair.mag
 circular:
 	@$(call CIRCULAR,$(LOG))
 
-test: all
+# the invariant checker on every built tile, reports in build/invariants/
+invariants: all
+	@mkdir -p build/log
+	@status=0; for tile in $(TILES); do \
+	  $(MAGIC) check/invariants.tcl build/tiles/$$tile.mag build/invariants > build/log/invariants_$$tile.log 2>&1 || status=1; \
+	  echo "$$tile: `tail -1 build/invariants/$$tile.txt`"; \
+	done; exit $$status
+
+test: all invariants
 	tclsh tests/all.tcl
 	python3 -m pytest -q -p no:cacheprovider tests
 	tclsh check/leaves_placed.tcl signoff/tiles.toml leaf build/tiles signoff/pending

@@ -220,6 +220,11 @@ proc ::tiler::tile_abut {args} {
         incr i
     }
 
+    # claims for the invariant checker, which checks each instance as its own tile
+    lassign [lindex $offsets end] last_x last_y
+    comment "lmt:class:abut" [expr {($x1 + $x2 + $last_x) / 2}] [expr {($y1 + $y2 + $last_y) / 2}]
+    comment "lmt:cell:$cell" [expr {($x1 + $x2 + $last_x) / 2}] [expr {($y1 + $y2 + $last_y) / 2}]
+
     # finish_cell sets the boundary a margin outside the ring that it is given, and
     # an array has no ring of its own, so it is given the array's boundary less that margin
     set boundary [list $x1 [expr {$y1 - ($rows - 1) * $height}] [expr {$x2 + ($columns - 1) * $width}] $y2]
