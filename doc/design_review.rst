@@ -123,12 +123,13 @@ pending list.
        gate net and the unordered pair of diffusion nets (MIM units by
        plate nets). ``MB``, ``MG`` and ``ML2`` move to pockets of their
        own, and unit counts are multiples of 4.
-     - In part. The tiler tests in ``tests/tiler_plan.test`` refuse a
-       unit count that is not a multiple of 4 (10 units a side) and
-       unequal quadrant counts, and the tiler writes its claim labels
-       into every tiled cell. The checker part is pending:
-       library:invariant:dummies, library:invariant:centroid,
-       library:invariant:ring.
+     - The tiler tests in ``tests/tiler_plan.test`` refuse a unit count
+       that is not a multiple of 4 (10 units a side) and unequal
+       quadrant counts. ``check/invariants.tcl`` reads the claim labels,
+       classes units by gate net and diffusion nets, and names the rules
+       that do not apply to a class (``tests/invariants.test``,
+       ``tests/invariants_magic.test``). The ``row`` tile and the MIM
+       units come with their primitives.
    * - 7
      - ``AABBAABB`` over ``AABBAABB`` has equal counts in every quadrant,
        yet the two centroids are two pitches apart, and no simulated
@@ -138,10 +139,13 @@ pending list.
      - The centroid offset of every device must be zero in both axes.
        The ring is flooded on its drawn shapes at a raster finer than
        the minimum diffusion spacing.
-     - The tiler's centroid rule refuses the ``AABBAABB`` pattern
-       (``tests/tiler_plan.test``). The checker's centroid measurement
-       and the narrow ring cut are pending: library:invariant:centroid,
-       library:invariant:ring, library:fault:broken_guard_ring.
+     - The tiler refuses the ``AABBAABB`` pattern
+       (``tests/tiler_plan.test``), and the checker fails it on its
+       centroid offsets of 0.9 um (``tests/invariants.test``
+       centroid-2). The ring rule finds a cut of one raster step
+       (``tests/invariant_ring.test``), and the ``broken_guard_ring``
+       fault, a missing 0.45 um strip, is caught in every sign-off
+       run.
    * - 8
      - With shared columns, ``ABBA`` over ``BAAB`` rows end on a drain
        column, and a dummy tied to vss shorts that drain to vss.
@@ -152,8 +156,9 @@ pending list.
      - The dummy leaf has its gate strapped to its own diffusion and
        takes the net of the column it shares, so netgen drops it as a
        shorted device.
-     - Sign-off LVS of ``diffpair`` (``signoff run signoff/tiles.toml``,
-       check lvs). The dummy rule is pending: library:invariant:dummies.
+     - Superseded by case 15. The checker's dummy rule
+       (``tests/invariants.test`` dummies-1 to dummies-8) and the
+       ``removed_dummy`` fault in every sign-off run.
    * - 9
      - The extracted netlist contains plain capacitors from ``gate`` and
        ``top`` to the substrate. In track at ff they hold 3.4 V, so a
@@ -245,7 +250,9 @@ pending list.
      - Sign-off LVS of every tile with its dummies counted (12 devices
        in ``diffpair``), ``tests/tiler_plan.test`` netlist-5 and
        netlist-6 (no device with drain, gate and source on one net,
-       each dummy on the column of the unit beside it), and the drain
+       each dummy on the column of the unit beside it), the checker's
+       dummy rule (dummies-4, a dummy with its gate on the drain), and
+       the drain
        capacitance of the extracted pair at 0.6 V (19.6 fF before,
        13.1 fF after, ``tests/cases/diffpair_drain_cap.toml`` through
        ``signoff sim`` at tt).
@@ -323,12 +330,10 @@ pending list.
        compared with the other net's shapes layer by layer. The block
        assembly claims its matched nets and fails when a claim is
        missing.
-     - In part. The pair tiler refuses a pattern that is not its own point
-       image with A and B exchanged (``tests/tiler_plan.test``), so the
-       routing it draws for A is the point image of the routing for B. The
-       checker's image comparison and the block's claims are not built.
-       Pending: library:invariant:symmetry_image,
-       bootswitch:claims:matched_nets.
+     - The checker turns and mirrors one net's shapes and compares them
+       with the other net's layer by layer (``tests/invariant_symmetry.test``,
+       where a shifted copy and a moved jog fail). The block's claims
+       are not built. Pending: bootswitch:claims:matched_nets.
 
 A row leaves the pending list when its test or run passes in CI, and a
 binding row that has passed once fails CI if it is missed again. A

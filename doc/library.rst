@@ -305,6 +305,93 @@ which rules apply and which nets are meant to match.
      - a matched net pair
    * - ``lmt:ring:p``
      - ring type
+   * - ``lmt:class:abut``, ``lmt:cell:diffpair``
+     - an array of abutted tiles and the tile it repeats
+
+Invariant checker
+-----------------
+
+The matching invariants cannot be seen by extraction or simulation, so they
+are measured on the drawn layout. ``check/invariants.tcl`` runs in Magic on a
+built tile:
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+       check/invariants.tcl build/tiles/diffpair.mag build/invariants
+
+It reads the leaves from ``leaf/``, loads the tile, flattens it, extracts the
+flat cell and selects the shapes of every claimed net from its port label.
+The claims only say which rules apply and which nets are meant to match.
+Every rule is measured on the flat geometry and the extracted connectivity.
+``make invariants`` runs the checker on every tile, and ``make test`` fails
+when any rule fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Rule
+     - Measured as
+   * - dummies
+     - Devices are grouped into runs that share one diffusion, found where
+       the diffusion covers the gap between two gates of a row. Every run
+       that holds a claimed unit must have at least three devices and end on
+       each side with a device whose gate is on the body net, whose outer
+       column is on the body net and whose other column is a column of its
+       neighbour.
+   * - centroid
+     - Units are classed by gate net and the unordered pair of diffusion
+       nets. The array is split at the centre of the units' gate shapes.
+       Every class must have equal counts in the four quadrants and a
+       centroid offset of exactly zero in both axes, taken in integer units
+       of 2.5 nm. A unit on a centre line fails, because the array does not
+       split into quadrants.
+   * - ring
+     - The tap shapes are sampled on a raster of 0.05 um and flooded from
+       outside the cell. The ring is open when the flood reaches a gate, and
+       of the wrong type when the tap that bounds the flood is not the type
+       that the ring table asks for (p+ around nfets, n+ around pfets). A
+       cut at least one raster step wide (0.05 um) is always found, and
+       DRC forbids a narrower one.
+   * - symmetry
+     - The shapes of one net of each claimed pair are turned by 180 degrees
+       and mirrored about both centre lines of the units, and the transform
+       with the least unmatched area is kept. On every layer the areas and
+       the lengths (half the perimeter of the union) must agree within 1 %,
+       the unmatched area must be at most 1 % of the larger area, and the
+       count of each via and contact must be equal.
+
+The ring rule shows that no gate can be reached from outside through the
+tap. It does not show that the ring is tied to the body net, that each
+primitive of a block has a ring of its own, or that a gate lying wholly under
+tap is enclosed, and tap bars that meet only at a corner count as closed. In a
+block with rings of both types it would read both as one mixed ring, so it
+must be run on each primitive. The symmetry rule takes 1 % of the larger of
+two values, and a route shifted along itself by less than about 1 % of its
+length passes.
+
+A rule that does not apply to the class is named as not applicable with its
+reason. An array of abutted tiles has none of its own, because each tile in it
+is checked as its own tile. The checker fails, with the reason in place of
+the rules, on a layout it cannot read, a device that lies in no gate shape, a
+claimed net without a label, a missing class claim, a class without rules
+and a unit on a centre line.
+
+The report ``build/invariants/NAME.txt`` gives the runs with their device
+letters, the quadrant counts and centroid offsets of every class in um, the
+ring's verdict with the raster and the number of gates reached, and for every
+matched pair the transform with the unmatched areas of the others, then the
+area, length, unmatched area and via count of each layer, and the worst
+layer. Its last line is the verdict.
+
+Two faults of the specification are planted in every sign-off run. In
+``removed_dummy`` the script ``tests/faults/remove_dummy.tcl`` deletes the
+right dummy of the upper row from the built ``diffpair``, and in
+``broken_guard_ring`` the script ``tests/faults/break_ring.tcl`` deletes one
+ring strip halfway up its left side, a gap of 0.45 um. Signoff then runs the
+checker on the damaged copy and expects ``rule dummies: fail`` and
+``rule ring: fail``.
 
 Reference pair
 --------------
