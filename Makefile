@@ -22,6 +22,8 @@ build/tiles/%.mag: tiles/%.tcl $(LEAVES) $(TILER)
 
 # an abutment tile reads the tile that it repeats
 build/tiles/diffpair_abut.mag: build/tiles/diffpair.mag
+build/tiles/abut_pn.mag: build/tiles/diffpair.mag build/tiles/pdiffpair.mag
+build/tiles/abut_nn.mag: build/tiles/pdiffpair.mag
 
 # make circular LOG=FILE
 circular:

@@ -40,9 +40,21 @@ test tiler-build-4 {a p ring around a lone unit} -body {
     build ring_unit
 } -result {0 {} {ring_unit.gds ring_unit.lef ring_unit.mag}}
 
-test tiler-build-5 {an n ring is refused until the n-well strip exists, and nothing is written} -body {
+test tiler-build-5 {an n ring around an nfet is refused, and nothing is written} -body {
     build ring_n
-} -result {1 {tile ring: type: only -type p is drawn at this release} {}}
+} -result {1 {tile ring: ring-type: nfet_unit_w2_l05 holds nfet devices, which need a ring of type p, not n} {}}
+
+test tiler-build-5.1 {a p ring around a pfet is refused, and nothing is written} -body {
+    build ring_p_pfet
+} -result {1 {tile ring: ring-type: pfet_unit_w2_l05 holds pfet devices, which need a ring of type n, not p} {}}
+
+test tiler-build-5.2 {an n ring around a lone pfet unit} -body {
+    build ring_pfet
+} -result {0 {} {ring_pfet.gds ring_pfet.lef ring_pfet.mag}}
+
+test tiler-build-5.3 {a pfet pair asked for a p ring is refused, and nothing is written} -body {
+    build pair_p_pfet
+} -result {1 {tile pair: ring-type: pfet leaves need a ring of type n, not p} {}}
 
 test tiler-build-6 {an off-centre pattern is refused inside magic, and nothing is written} -body {
     lassign [build centroid_off] code refusal files

@@ -16,7 +16,7 @@ set outdir [file join $scratch out]
 foreach dir [list $leafdir $nodummy $noleaf $nostrip $outdir] {
     file mkdir $dir
 }
-foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05 nfet_unit_w2p5_l015 nfet_dummy_w2p5_l015 ptap_strip} {
+foreach cell {nfet_unit_w2_l05 nfet_dummy_w2_l05 nfet_unit_w2p5_l015 nfet_dummy_w2p5_l015 ptap_strip pfet_unit_w2_l05 pfet_dummy_w2_l05 ntap_strip pfet_unit_w1_l05 pfet_dummy_w1_l05} {
     close [open [file join $leafdir $cell.mag] w]
 }
 close [open [file join $nodummy nfet_unit_w2_l05.mag] w]
@@ -108,7 +108,7 @@ test leaf-4 {default leaf folder is leaf/ of the checkout} -body {
     refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w9_l09 -units 4 -pattern {ABBA BAAB}}
 } -result "tile pair: leaf: nfet_unit_w9_l09.mag is missing from [file join $root leaf]"
 foreach {index leaf} {
-    5 pfet_unit_w2_l05
+    5 qfet_unit_w2_l05
     6 nfet_unit_w2
     7 nfet_unit_w2_l0
     8 nfet_unit_w2_l05.mag
@@ -119,7 +119,7 @@ foreach {index leaf} {
 } {
     test leaf-$index "leaf name $leaf is not of the form" -body {
         refusal {::tiler::plan pair -name diffpair -leaf $leaf -units 4 -pattern {ABBA BAAB} -leafdir $leafdir}
-    } -result "tile pair: leaf: \"$leaf\" is not of the form nfet_unit_w<W>_l<L>"
+    } -result "tile pair: leaf: \"$leaf\" is not of the form nfet_unit_w<W>_l<L> or pfet_unit_w<W>_l<L>"
 }
 test leaf-13 {leaf checked before pattern} -body {
     refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABCA} -leafdir $noleaf}
@@ -183,10 +183,53 @@ test size-1 {l015 and w2p5} -body {
     list [dict get $result w] [dict get $result l] [dict get $result dummy]
 } -result {2.5 0.15 nfet_dummy_w2p5_l015}
 test size-2 {decoded sizes} -body {
-    lmap leaf {nfet_unit_w2_l05 nfet_unit_w2_l015 nfet_unit_w2_l8 nfet_unit_w10_l0125 nfet_unit_w1p25_l2} {
+    lmap leaf {nfet_unit_w2_l05 nfet_unit_w2_l015 nfet_unit_w2_l8 nfet_unit_w10_l0125 pfet_unit_w1p25_l2} {
         ::tiler::leaf_size $leaf
     }
-} -result {{2 0.5} {2 0.15} {2 8} {10 0.125} {1.25 2}}
+} -result {{nfet 2 0.5} {nfet 2 0.15} {nfet 2 8} {nfet 10 0.125} {pfet 1.25 2}}
+
+# pfet side
+proc pfet_plan {args} {
+    ::tiler::plan pair -name pdiffpair -leaf pfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $::leafdir {*}$args
+}
+test pfet-1 {a pfet pair sits in an n ring on vdd} -body {
+    set plan [pfet_plan]
+    lmap key {type model ring strip body ports} {dict get $plan $key}
+} -result {pfet sky130_fd_pr__pfet_01v8 n ntap_strip vdd {da db ga gb s vdd}}
+test pfet-2 {an nfet pair sits in a p ring on vss} -body {
+    set plan [plan {ABBA BAAB} 4]
+    lmap key {type ring strip body} {dict get $plan $key}
+} -result {nfet p ptap_strip vss}
+test pfet-3 {a pfet pair asked for a p ring is refused} -body {
+    refusal {pfet_plan -ring p}
+} -result {tile pair: ring-type: pfet leaves need a ring of type n, not p}
+test pfet-4 {an nfet pair asked for an n ring is refused} -body {
+    refusal {::tiler::plan pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir -ring n}
+} -result {tile pair: ring-type: nfet leaves need a ring of type p, not n}
+test pfet-5 {the ring it needs is accepted when named} -body {
+    dict get [pfet_plan -ring n] ring
+} -result n
+test pfet-6 {a pfet pair without the n-well strip is refused} -body {
+    set folder [file join $scratch nontap]
+    file mkdir $folder
+    foreach cell {pfet_unit_w2_l05 pfet_dummy_w2_l05 ptap_strip} {
+        close [open [file join $folder $cell.mag] w]
+    }
+    refusal {::tiler::plan pair -name pdiffpair -leaf pfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $folder}
+} -match glob -result {tile pair: leaf: ntap_strip.mag is missing from *nontap}
+test pfet-7 {pfet units and dummies have the well net as body} -body {
+    set file [file join $outdir pdiffpair.spice]
+    ::tiler::write_netlist [pfet_plan] $file
+    set lines [read_lines $file]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines end-1]
+} -result {{.subckt pdiffpair da db ga gb s vdd} {XA0_0 da ga s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5} {XD1_right db vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5}}
+test pfet-8 {the report names the n ring and the well net} -body {
+    set file [file join $outdir pdiffpair.rules.txt]
+    ::tiler::write_rules [pfet_plan] $file
+    set text [join [read_lines $file] \n]
+    list [regexp -line {^ring type n \(n\+ tap in n-well on vdd\)$} $text] \
+        [regexp -line {^dummies added: 4, each off, with gate, outer column and body on vdd$} $text]
+} -result {1 1}
 
 # pattern
 test pattern-1 {empty pattern} -body {

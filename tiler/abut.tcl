@@ -1,7 +1,11 @@
-# tile abut -name NAME -cell CELL -columns C -rows R : an array of a built tile
+# tile abut -name NAME -cell CELLS -columns C -rows R : an array of built tiles, with
+# CELLS one cell, one a column or one an instance
 
+# only the substrate net is shared by the instances, because every p ring taps it.
+# an n-well net (vdd of a pfet tile) stays one net an instance, because the wells of
+# abutted tiles are separate pockets.
 namespace eval ::tiler {
-    variable body vss
+    variable substrate vss
 }
 
 proc ::tiler::abut_options {args} {
@@ -23,9 +27,19 @@ proc ::tiler::abut_options {args} {
             refuse option "missing option $key" abut
         }
     }
-    foreach key {-name -cell} {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $options $key]]} {
-            refuse option "$key \"[dict get $options $key]\" is not a cell name" abut
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $options -name]]} {
+        refuse option "-name \"[dict get $options -name]\" is not a cell name" abut
+    }
+    set cells [dict get $options -cell]
+    if {![string is list $cells]} {
+        refuse option "-cell \"$cells\" is not a list of cell names" abut
+    }
+    if {[llength $cells] == 0} {
+        refuse option "-cell \"$cells\" is not a cell name" abut
+    }
+    foreach cell $cells {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+            refuse option "-cell \"$cell\" is not a cell name" abut
         }
     }
     foreach key {-columns -rows} {
@@ -36,6 +50,11 @@ proc ::tiler::abut_options {args} {
     if {[dict get $options -columns] == 1 && [dict get $options -rows] == 1} {
         refuse shape "a 1 x 1 array has no neighbours to abut" abut
     }
+    set columns [dict get $options -columns]
+    set count [expr {$columns * [dict get $options -rows]}]
+    if {[llength $cells] ni [list 1 $columns $count]} {
+        refuse shape "-cell lists [llength $cells] cells, not 1, $columns (one a column) or $count (one an instance)" abut
+    }
     return $options
 }
 
@@ -44,7 +63,7 @@ proc ::tiler::abut_call {options} {
     foreach key {-name -cell -columns -rows} {
         lappend words $key [dict get $options $key]
     }
-    return [join $words]
+    return $words
 }
 
 # ports and the subcircuit of the cell's schematic: {ports lines}
@@ -148,68 +167,131 @@ proc ::tiler::abut_ports {cell} {
     return $ports
 }
 
-proc ::tiler::tile_abut {args} {
-    variable outdir
-    variable leafdir
-    variable body
-    variable boundary_margin
-
-    set options [abut_options {*}$args]
-    set name [dict get $options -name]
-    set cell [dict get $options -cell]
-    set columns [dict get $options -columns]
-    set rows [dict get $options -rows]
-    set count [expr {$columns * $rows}]
-    if {$name eq $cell} {
-        refuse name "-name and -cell are both $name" abut
-    }
-    check_name abut $name $leafdir
-    check_loaded abut $name
-
-    # sub-cell
-    snap internal
+# one built cell as an array reads it: {boundary fixed ports nets subckt_ports subckt}
+proc ::tiler::abut_cell {cell} {
     abut_load $cell
     set fixed [expr {[property FIXED_BBOX] ne ""}]
-    lassign [abut_boundary $cell] x1 y1 x2 y2
+    set boundary [abut_boundary $cell]
     set ports [abut_ports $cell]
     lassign [abut_schematic $cell] subckt_ports subckt
     set nets [lmap port $ports {lindex $port 0}]
     if {[lsort $nets] ne [lsort $subckt_ports]} {
         refuse port "the layout of $cell has ports {$nets}, its schematic {$subckt_ports}" abut
     }
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
+    dict create boundary $boundary fixed $fixed ports $ports nets $nets \
+        subckt_ports $subckt_ports subckt $subckt
+}
 
-    # instance i sits in column i % C of row i / C, row 0 at the top
-    start_cell $name $leafdir
-    set offsets {}
+proc ::tiler::abut_um {value} {
+    format %g [expr {$value / 200.0}]
+}
+
+proc ::tiler::tile_abut {args} {
+    variable outdir
+    variable leafdir
+    variable substrate
+
+    set options [abut_options {*}$args]
+    set name [dict get $options -name]
+    set listed [dict get $options -cell]
+    set columns [dict get $options -columns]
+    set rows [dict get $options -rows]
+    set count [expr {$columns * $rows}]
+    if {$name in $listed} {
+        if {[llength $listed] == 1} {
+            refuse name "-name and -cell are both $name" abut
+        }
+        refuse name "-cell lists the array's own name $name" abut
+    }
+    check_name abut $name $leafdir
+    check_loaded abut $name
+
+    # cell of each instance, instance i in column i % C of row i / C, row 0 at the top
+    set placed {}
+    set numbers {}
+    set cells {}
     for {set i 0} {$i < $count} {incr i} {
-        set dx [expr {($i % $columns) * $width}]
-        set dy [expr {-($i / $columns) * $height}]
-        box 0 0 0 0
-        getcell $cell child 0 0 parent ${dx}i ${dy}i
-        lappend offsets [list $dx $dy]
+        set index [expr {[llength $listed] == 1 ? 0 : [llength $listed] == $columns ? $i % $columns : $i}]
+        set cell [lindex $listed $index]
+        lappend placed $cell
+        lappend numbers $i
+        if {$cell ni $cells} {
+            lappend cells $cell
+        }
     }
 
-    # every port of every instance comes up as NET_I, except the body net, which is
+    # sub-cells
+    snap internal
+    set read {}
+    foreach cell $cells {
+        dict set read $cell [abut_cell $cell]
+    }
+
+    # stacked rows must each be of one height, because a shorter instance would leave a
+    # gap against the next row. rows of unequal width are accepted.
+    if {$rows > 1} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set first [lindex $placed [expr {$row * $columns}]]
+            lassign [dict get $read $first boundary] -> y1 -> y2
+            for {set column 1} {$column < $columns} {incr column} {
+                set other [lindex $placed [expr {$row * $columns + $column}]]
+                lassign [dict get $read $other boundary] -> other_y1 -> other_y2
+                if {$other_y2 - $other_y1 != $y2 - $y1} {
+                    refuse shape "row $row holds boundaries [abut_um [expr {$y2 - $y1}]] um ($first) and\
+                        [abut_um [expr {$other_y2 - $other_y1}]] um ($other) tall, and stacked rows must\
+                        each be of one height" abut
+                }
+            }
+        }
+    }
+
+    # instances of a row are placed left to right at their upper edges, and rows are
+    # stacked at their left edges, from the upper left corner of instance 0
+    start_cell $name $leafdir
+    lassign [dict get $read [lindex $placed 0] boundary] origin_x -> -> origin_y
+    set offsets {}
+    set top $origin_y
+    set widest 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set left $origin_x
+        set tallest 0
+        for {set column 0} {$column < $columns} {incr column} {
+            set cell [lindex $placed [expr {$row * $columns + $column}]]
+            lassign [dict get $read $cell boundary] x1 y1 x2 y2
+            set dx [expr {$left - $x1}]
+            set dy [expr {$top - $y2}]
+            box 0 0 0 0
+            getcell $cell child 0 0 parent ${dx}i ${dy}i
+            lappend offsets [list $dx $dy]
+            set left [expr {$left + $x2 - $x1}]
+            set tallest [expr {max($tallest, $y2 - $y1)}]
+        }
+        set widest [expr {max($widest, $left - $origin_x)}]
+        set top [expr {$top - $tallest}]
+    }
+    set boundary [list $origin_x $top [expr {$origin_x + $widest}] $origin_y]
+
+    # every port of every instance comes up as NET_I, except the substrate, which is
     # one port labelled on each instance's metal and given the last index
     set top_ports {}
-    for {set i 0} {$i < $count} {incr i} {
-        foreach net $nets {
-            if {$net ne $body} {
+    set shared 0
+    foreach cell $placed i $numbers {
+        foreach net [dict get $read $cell nets] {
+            if {$net eq $substrate} {
+                set shared 1
+            } else {
                 lappend top_ports ${net}_$i
             }
         }
     }
-    if {$body in $nets} {
-        lappend top_ports $body
+    if {$shared} {
+        lappend top_ports $substrate
     }
-    set i 0
-    foreach offset $offsets {
+    foreach cell $placed offset $offsets i $numbers {
         lassign $offset dx dy
-        foreach port $ports {
+        foreach port [dict get $read $cell ports] {
             lassign $port net layer px1 py1 px2 py2 use class
-            set label [expr {$net eq $body ? $body : "${net}_$i"}]
+            set label [expr {$net eq $substrate ? $substrate : "${net}_$i"}]
             box [expr {$px1 + $dx}]i [expr {$py1 + $dy}]i [expr {$px2 + $dx}]i [expr {$py2 + $dy}]i
             paint $layer
             label $label c $layer
@@ -217,46 +299,72 @@ proc ::tiler::tile_abut {args} {
             port use $use
             port class $class
         }
-        incr i
     }
 
     # claims for the invariant checker, which checks each instance as its own tile
-    lassign [lindex $offsets end] last_x last_y
-    comment "lmt:class:abut" [expr {($x1 + $x2 + $last_x) / 2}] [expr {($y1 + $y2 + $last_y) / 2}]
-    comment "lmt:cell:$cell" [expr {($x1 + $x2 + $last_x) / 2}] [expr {($y1 + $y2 + $last_y) / 2}]
+    lassign $boundary x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    comment "lmt:class:abut" $x $y
+    foreach cell $cells {
+        comment "lmt:cell:$cell" $x $y
+    }
 
-    # finish_cell sets the boundary a margin outside the ring that it is given, and
-    # an array has no ring of its own, so it is given the array's boundary less that margin
-    set boundary [list $x1 [expr {$y1 - ($rows - 1) * $height}] [expr {$x2 + ($columns - 1) * $width}] $y2]
-    set inside [lmap value $boundary sign {1 1 -1 -1} {expr {$value + $sign * $boundary_margin}}]
-    finish_cell $name $inside
+    finish_cell $name $boundary
 
     # schematic
     set lines [list "* generated by tiler/abut.tcl from the tiles/ call: [abut_call $options]"]
     lappend lines ".subckt $name [join $top_ports]"
-    for {set i 0} {$i < $count} {incr i} {
-        set instance_nets [lmap net $subckt_ports {expr {$net eq $body ? $body : "${net}_$i"}}]
+    foreach cell $placed i $numbers {
+        set instance_nets [lmap net [dict get $read $cell subckt_ports] {
+            expr {$net eq $substrate ? $substrate : "${net}_$i"}
+        }]
         lappend lines "X$i [join $instance_nets] $cell"
     }
-    lappend lines .ends "" "* $cell as read from [file join $outdir $cell.spice]" {*}$subckt
+    lappend lines .ends
+    foreach cell $cells {
+        lappend lines "" "* $cell as read from [file join $outdir $cell.spice]" {*}[dict get $read $cell subckt]
+    }
     write_text [file join $outdir $name.spice] $lines
 
     # report
-    set um [lmap value [list $width $height \
-        [expr {[lindex $boundary 2] - [lindex $boundary 0]}] \
-        [expr {[lindex $boundary 3] - [lindex $boundary 1]}]] {format %g [expr {$value / 200.0}]}]
+    set size "[abut_um [expr {$x2 - $x1}]] um by [abut_um [expr {$y2 - $y1}]] um"
     set lines [list "generated by tiler/abut.tcl from the tiles/ call: [abut_call $options]" ""]
-    lappend lines "cell $name, class abut, an array of $cell"
+    lappend lines "cell $name, class abut, an array of [join $cells { and }]"
     lappend lines "$columns columns by $rows rows, instance 0 at the upper left, numbered along each row"
-    lappend lines "pitch [lindex $um 0] um across and [lindex $um 1] um down, taken from the\
-        [expr {$fixed ? "FIXED_BBOX" : "bounding box"}] of $cell"
-    lappend lines "boundary [lindex $um 2] um by [lindex $um 3] um" ""
-    set ways [lmap {count way} [list $columns "side by side" $rows stacked] {
-        if {$count == 1} continue
+    if {[llength $cells] == 1} {
+        set cell [lindex $cells 0]
+        lassign [dict get $read $cell boundary] x1 y1 x2 y2
+        lappend lines "pitch [abut_um [expr {$x2 - $x1}]] um across and [abut_um [expr {$y2 - $y1}]] um down,\
+            taken from the [expr {[dict get $read $cell fixed] ? "FIXED_BBOX" : "bounding box"}] of $cell"
+    } else {
+        lappend lines "instances: [join [lmap cell $placed i $numbers {string cat $i " " $cell}] {, }]"
+        foreach cell $cells {
+            lassign [dict get $read $cell boundary] x1 y1 x2 y2
+            lappend lines "$cell: [abut_um [expr {$x2 - $x1}]] um by [abut_um [expr {$y2 - $y1}]] um,\
+                taken from its [expr {[dict get $read $cell fixed] ? "FIXED_BBOX" : "bounding box"}]"
+        }
+    }
+    lappend lines "boundary $size" ""
+    set ways [lmap {number way} [list $columns "side by side" $rows stacked] {
+        if {$number == 1} continue
         set way
     }]
     lappend lines "neighbouring instances abut at their boundaries, [join $ways " and "]"
-    lappend lines "ports: NET_I for every port NET of instance I, and $body shared by every instance"
+    if {[llength $cells] > 1} {
+        lappend lines "the instances of a row are aligned at their upper edges, the rows at their left edges"
+    }
+    set holders [lmap cell $cells {
+        if {$substrate ni [dict get $read $cell nets]} continue
+        set cell
+    }]
+    set text "ports: NET_I for every port NET of instance I"
+    if {$holders eq $cells} {
+        append text ", and $substrate shared by every instance"
+    } elseif {[llength $holders]} {
+        append text ", and $substrate shared by every instance of [join $holders { and }]"
+    }
+    lappend lines $text
     write_text [file join $outdir $name.rules.txt] $lines
     return $top_ports
 }

@@ -17,7 +17,17 @@ namespace eval ::tiler {
     variable strip 90               ;# ring width, one ptap_strip
     variable ring_side 90           ;# dummy outer column centre to ring, keeps diff/tap.3
     variable ring_end 60            ;# row diffusion edge to ring, keeps diff/tap.3
-    variable boundary_margin 63     ;# ring tap to boundary: psdm grows 0.125 um, plus half of psd.1
+    variable boundary_margin 63     ;# p ring tap to boundary: psdm grows 0.125 um, plus half of psd.1
+    variable well_enclosure 36      ;# n-well beyond an n ring's tap, diff/tap.10
+    variable well_margin 163        ;# n ring tap to boundary: the n-well, plus half of nwell.2a
+}
+
+# what each ring type is drawn with
+namespace eval ::tiler {
+    variable rings {
+        p {strip ptap_strip tap psubdiff}
+        n {strip ntap_strip tap nsubdiff}
+    }
 }
 
 # track centres in leaf y, for a row placed as drawn (gates up) and for its flipped
@@ -195,19 +205,21 @@ proc ::tiler::draw_pair {plan} {
 
 # a strip-wide band of tap from x1 to x2 (or y), whole strips first, then a filler
 # without contact, which the strips' contacts serve
-proc ::tiler::ring_side {axis from to at} {
+proc ::tiler::ring_side {type axis from to at} {
     variable strip
+    variable rings
+    set leaf [dict get $rings $type strip]
     set position $from
     while {$position + $strip <= $to} {
         if {$axis eq "x"} {
-            place ptap_strip $position $at
+            place $leaf $position $at
         } else {
-            place ptap_strip $at $position
+            place $leaf $at $position
         }
         incr position $strip
     }
     if {$position < $to} {
-        foreach layer {psubdiff locali metal1} {
+        foreach layer [list [dict get $rings $type tap] locali metal1] {
             if {$axis eq "x"} {
                 rect $layer $position $at $to [expr {$at + $strip}]
             } else {
@@ -217,23 +229,32 @@ proc ::tiler::ring_side {axis from to at} {
     }
 }
 
-# closed ring of tap outside an inner box on the placement grid, returns its outer box
-proc ::tiler::draw_ring {type inner} {
+# closed ring of tap outside an inner box on the placement grid, on the body net; an n
+# ring lies in an n-well that covers everything inside it; returns the boundary that
+# lets two tiles abut
+proc ::tiler::draw_ring {type inner body} {
     variable strip
-    if {$type ne "p"} {
-        error "tile ring: type: only -type p is drawn at this release"
-    }
+    variable boundary_margin
+    variable well_enclosure
+    variable well_margin
     lassign $inner left bottom right top
-    ring_side x [expr {$left - $strip}] [expr {$right + $strip}] [expr {$bottom - $strip}]
-    ring_side x [expr {$left - $strip}] [expr {$right + $strip}] $top
-    ring_side y $bottom $top [expr {$left - $strip}]
-    ring_side y $bottom $top $right
+    ring_side $type x [expr {$left - $strip}] [expr {$right + $strip}] [expr {$bottom - $strip}]
+    ring_side $type x [expr {$left - $strip}] [expr {$right + $strip}] $top
+    ring_side $type y $bottom $top [expr {$left - $strip}]
+    ring_side $type y $bottom $top $right
     comment "lmt:ring:$type" [expr {$right + $strip / 2}] [expr {$top + $strip / 2}]
+    set outer [list [expr {$left - $strip}] [expr {$bottom - $strip}] \
+         [expr {$right + $strip}] [expr {$top + $strip}]]
+    if {$type eq "n"} {
+        lassign $outer x1 y1 x2 y2
+        rect nwell [expr {$x1 - $well_enclosure}] [expr {$y1 - $well_enclosure}] \
+            [expr {$x2 + $well_enclosure}] [expr {$y2 + $well_enclosure}]
+    }
 
     # body port on a piece of top-level metal over the upper left corner
     set x [expr {$left - $strip}]
     rect metal1 $x $top [expr {$x + $strip}] [expr {$top + $strip}]
-    port_label vss metal1 $x $top [expr {$x + $strip}] [expr {$top + $strip}] 6
-    list [expr {$left - $strip}] [expr {$bottom - $strip}] \
-         [expr {$right + $strip}] [expr {$top + $strip}]
+    port_label $body metal1 $x $top [expr {$x + $strip}] [expr {$top + $strip}] 6
+    set margin [expr {$type eq "n" ? $well_margin : $boundary_margin}]
+    lmap value $outer sign {-1 -1 1 1} {expr {$value + $sign * $margin}}
 }

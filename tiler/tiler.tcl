@@ -37,7 +37,7 @@ proc ::tiler::check_loaded {primitive name} {
 # a leaf read by an earlier call is not read again, so it must come from the same folder
 proc ::tiler::check_leaves {primitive plan} {
     set folder [file normalize [dict get $plan leafdir]]
-    foreach leaf [list [dict get $plan leaf] [dict get $plan dummy] ptap_strip] {
+    foreach leaf [list [dict get $plan leaf] [dict get $plan dummy] [dict get $plan strip]] {
         if {$leaf ni [cellname list allcells]} {
             continue
         }
@@ -62,14 +62,9 @@ proc ::tiler::start_cell {name leafdir} {
     box 0 0 0 0
 }
 
-# the boundary lies outside the ring by the margin that lets two tiles abut
-proc ::tiler::finish_cell {name outer} {
+proc ::tiler::finish_cell {name boundary} {
     variable outdir
-    variable boundary_margin
     file mkdir $outdir
-    lassign $outer x1 y1 x2 y2
-    set boundary [list [expr {$x1 - $boundary_margin}] [expr {$y1 - $boundary_margin}] \
-        [expr {$x2 + $boundary_margin}] [expr {$y2 + $boundary_margin}]]
     property FIXED_BBOX $boundary
     select top cell
     # magic renames a cell saved under a path, so save from inside the folder
@@ -100,10 +95,9 @@ proc ::tiler::tile_pair {args} {
 
     start_cell $name [dict get $plan leafdir]
     set inner [draw_pair $plan]
-    set outer [draw_ring p $inner]
-    lassign [finish_cell $name $outer] x1 y1 x2 y2
+    set boundary [draw_ring [dict get $plan ring] $inner [dict get $plan body]]
+    lassign [finish_cell $name $boundary] x1 y1 x2 y2
 
-    dict set plan ring p
     dict set plan size_um [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
     write_netlist $plan [file join $outdir $name.spice]
     write_rules $plan [file join $outdir $name.rules.txt]
@@ -133,6 +127,18 @@ proc ::tiler::tile_ring {args} {
     }
     check_name ring $name $leafdir
     check_loaded ring $name
+
+    # the ring must suit every device of the cell, found in its layout files
+    variable device_types
+    set type [dict get $options -type]
+    variable outdir
+    foreach device [cell_devices $cell [list $leafdir $outdir {*}[path search]]] {
+        set needed [dict get $device_types $device ring]
+        if {$needed ne $type} {
+            refuse ring-type "$cell holds $device devices, which need a ring of type $needed, not $type" ring
+        }
+    }
+
     start_cell $name $leafdir
     place $cell 0 0
     select top cell
@@ -140,5 +146,35 @@ proc ::tiler::tile_ring {args} {
     variable ring_side
     set inner [list [on_grid [expr {$x1 - $ring_side}] down] [on_grid [expr {$y1 - $ring_side}] down] \
         [on_grid [expr {$x2 + $ring_side}] up] [on_grid [expr {$y2 + $ring_side}] up]]
-    finish_cell $name [draw_ring [dict get $options -type] $inner]
+    finish_cell $name [draw_ring $type $inner [dict get $device_types [expr {$type eq "n" ? "pfet" : "nfet"}] body]]
+}
+
+# device types drawn in a cell and its children, read from their layout files
+proc ::tiler::cell_devices {cell folders {seen {}}} {
+    set path ""
+    foreach folder $folders {
+        if {[file isfile [file join $folder $cell.mag]]} {
+            set path [file join $folder $cell.mag]
+            break
+        }
+    }
+    if {$path eq ""} {
+        refuse cell "$cell is found in none of [join $folders {, }]" ring
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {layer type} {nmos nfet pmos pfet} {
+        if {[string first "<< $layer >>" $text] >= 0} {
+            lappend found $type
+        }
+    }
+    foreach {line child} [regexp -all -inline -line {^use (\S+)} $text] {
+        if {$child ni $seen} {
+            lappend seen $child
+            lappend found {*}[cell_devices $child $folders $seen]
+        }
+    }
+    lsort -unique $found
 }

@@ -1,0 +1,2 @@
+# the test writes the cells into the output folder first
+tile abut -name abut_cells -cell {narrow narrow narrow taller} -columns 2 -rows 2

@@ -1,0 +1,2 @@
+# the test writes the cells into the output folder first
+tile abut -name abut_cells -cell {taller narrow} -columns 2 -rows 2

@@ -1,0 +1,3 @@
+tile pair -name abut_unit -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
+tile pair -name abut_punit -leaf pfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
+tile abut -name abut_stacked -cell {abut_unit abut_punit} -columns 2 -rows 2
