@@ -31,6 +31,11 @@ test kit-4 {a larger unit has a smaller sigma} -body {
     expr {[kit::unit_vth_sigma $nfet 2 0.5] > [kit::unit_vth_sigma $nfet 4 0.5]}
 } -result 1
 
+# the pfet's draw has no geometry factor, so 5.856 mV / sqrt(2 x 0.5) x sqrt(2/4) = 4.141 mV
+test kit-11 {pfet pair offset sigma of 4 units a device against the hand value} -body {
+    near [kit::pair_offset_sigma sky130_fd_pr__pfet_01v8 2 0.5 4] 4.141e-3 0.001
+} -result 1
+
 # missing or garbled model files
 test kit-5 {a missing model file fails} -body {
     kit::geometry_factor $nfet 2 0.5 tests/cases/no_such_models.spice $fet

@@ -48,3 +48,38 @@ proc simulate {config bench args} {
     }
     read_values [file join $folder spec values.csv]
 }
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# signed offset and its magnitude from a known-offset case, on the extracted pair at tt
+proc offset {config bench args} {
+    set values [simulate $config $bench --corner tt {*}$args]
+    list [value $values offset] [value $values offset_abs]
+}
+
+# a deck without its title line
+proc deck_lines {path} {
+    if {![file isfile $path]} {
+        error "deck $path is missing"
+    }
+    set channel [open $path]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    return $lines
+}
+
+# whether a case deck is the bench with a source in series with gate a or b
+proc follows_bench {bench case side} {
+    set lines [deck_lines $bench]
+    set dut [lsearch -regexp $lines {^Xdut\s}]
+    if {$dut < 0} {
+        error "$bench has no Xdut line"
+    }
+    set gate g$side
+    set moved [regsub " $gate " [lindex $lines $dut] " ${gate}i "]
+    set expected [lreplace $lines $dut $dut \
+        "* the $side gates sit {series} below $gate" "Vseries $gate ${gate}i {series}" $moved]
+    expr {[deck_lines $case] eq $expected}
+}
