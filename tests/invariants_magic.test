@@ -25,10 +25,10 @@ proc check {path} {
     list $code $text
 }
 
-# a copy of the built pair, changed by a script or a text substitution
-proc damaged {name {script ""} {map {}}} {
+# a copy of a built pair, changed by a script or a text substitution
+proc damaged {name {script ""} {map {}} {tile diffpair}} {
     set copy [file join $::scratch $name.mag]
-    file copy -force build/tiles/diffpair.mag $copy
+    file copy -force build/tiles/$tile.mag $copy
     if {$script ne ""} {
         exec [info nameofexecutable] $script $copy
     }
@@ -91,6 +91,28 @@ test invariants-magic-9 {an array of abutted tiles names every rule as not appli
     lassign [check build/tiles/diffpair_abut.mag] code text
     list $code [llength [regexp -all -inline -line {^rule \S+ not applicable, an array of abutted tiles} $text]]
 } -result {0 4}
+
+# pfet side
+test invariants-magic-10 {the built pfet pair passes every rule} -body {
+    lassign [check build/tiles/pdiffpair.mag] code text
+    list $code [verdicts $text] [regexp {both ends off on vdd} $text]
+} -result {0 {{rule dummies: pass} {rule centroid: pass} {rule ring: pass} {rule symmetry: pass} {verdict: pass}} 1}
+
+test invariants-magic-11 {a p ring around pfets fails as the wrong type} -body {
+    lassign [check [damaged p_ring_pfet "" {ntap_strip ptap_strip "<< nsubdiff >>" "<< psubdiff >>"} pdiffpair]] code text
+    list $code [lindex [verdicts $text] 2] [regexp {wrong_type|wrong type} $text]
+} -result {1 {rule ring: fail} 1}
+
+test invariants-magic-12 {an n ring cut narrower than a leaf pitch fails} -body {
+    lassign [check [damaged open_n_ring tests/faults/break_ring.tcl {} pdiffpair]] code text
+    list $code [lindex [verdicts $text] 2] [regexp {open ring, n expected} $text]
+} -result {1 {rule ring: fail} 1}
+
+# the lower left dummy loses its strap to the ring and its column is labelled vss
+test invariants-magic-13 {a pfet dummy tied to vss fails} -body {
+    lassign [check [damaged pfet_dummy_vss "" {"rect -90 1 -26 399\n" "" "<< labels >>\n" "<< labels >>\nrlabel metal1 -26 1 26 399 0 vss\n"} pdiffpair]] code text
+    list $code [lindex [verdicts $text] 0] [regexp {first device: its gate is on vss, not on the body net vdd} $text]
+} -result {1 {rule dummies: fail} 1}
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

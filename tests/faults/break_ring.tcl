@@ -10,7 +10,7 @@ close $channel
 
 # strip instances by the offset of their transform, the first one keeps the leaf path
 set strips {}
-foreach index [lrange [lsearch -all -regexp $lines {^use ptap_strip }] 1 end] {
+foreach index [lrange [lsearch -all -regexp $lines {^use [np]tap_strip }] 1 end] {
     set transform [lindex $lines [lsearch -start $index -regexp $lines {^transform }]]
     lappend strips [list $index [lindex $transform 3] [lindex $transform 6]]
 }
