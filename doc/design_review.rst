@@ -286,8 +286,9 @@ pending list.
      - ``check/boundary.py`` with its cases in ``tests/test_boundary.py``
        (an implant 0.13 um from the boundary fails), and sign-off DRC
        and LVS of ``diffpair_abut``, four ``diffpair`` tiles abutted
-       side by side and stacked. The p and n and the n-well cases wait
-       for the pfet side of the library: library:leaf:ntap_strip.
+       side by side and stacked, of ``abut_pn``, a p ring tile beside an
+       n ring tile, and of ``abut_nn``, two n-well tiles whose wells stay
+       two nets (``vdd_0`` and ``vdd_1``, 1.27 um apart).
    * - 19
      - The outputs table of the plan still said "dummies shorted". A
        generator that followed it would write dummies that netgen drops,

@@ -28,9 +28,18 @@ this grid.
    * - ``nfet_dummy_w2_l05``
      - the same finger without a pad, its gate strapped in li to its left
        column
+   * - ``pfet_unit_w2_l05``
+     - one ``pfet_01v8`` finger of the same size and outline, with its gate
+       contact 0.05 um higher to keep licon.9 with psdm.5a; the tiler draws
+       the n-well
+   * - ``pfet_dummy_w2_l05``
+     - the pfet finger without a pad, its gate strapped in li to its left
+       column
    * - ``ptap_strip``
      - a 0.45 um square of p+ substrate tap with one contact, li and metal 1
        over its whole area, so that strips abut into a continuous ring
+   * - ``ntap_strip``
+     - the same square of n+ tap, for rings in an n-well
 
 The size of a device leaf is part of its name. In W and L a leading 0 stands
 for "0." and ``p`` for a decimal point, so ``l015`` is 0.15 um and ``w2p5`` is
@@ -39,11 +48,11 @@ centre of one contact column to the centre of the other, 0.9 um, so
 neighbouring units share a column whose shapes coincide exactly.
 
 A dummy shares the end column of its row with the last unit and is held off.
-Its gate and its outer column are tied to ``vss``, the body net of the
-substrate. It therefore loads the end column with its junction only and forms
+Its gate and its outer column are tied to the body net of its well, ``vss``
+for an nfet in the substrate and ``vdd`` for a pfet in its n-well. It therefore loads the end column with its junction only and forms
 no forward-biased junction. The right-hand dummy of a row is placed mirrored,
 so that its strapped column is always outside. The schematic lists every
-dummy as an off ``nfet_01v8`` from the end column to ``vss``, so LVS counts
+dummy as an off device from the end column to the body net, so LVS counts
 the dummies and fails on a wrongly tied one.
 
 A leaf is not checked on its own. Sign-off judges it in DRC and LVS where it
@@ -63,7 +72,7 @@ each file in Magic through ``tiler/build.tcl``.
 
    tile pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
    tile ring -name NAME -type p -cell CELL
-   tile abut -name NAME -cell CELL -columns C -rows R
+   tile abut -name NAME -cell CELLS -columns C -rows R
 
 ``-units`` is the unit count of each device. ``-pattern`` is a list of rows,
 top row first, one letter a unit. Dummies are never written in the pattern.
@@ -77,7 +86,11 @@ tile when it finds one and removes the views written for it.
 Pair
 ~~~~
 
-A pair is two matched nfets, A and B, with a common source. Every row starts
+A pair is two matched devices, A and B, with a common source. The leaf
+decides the device type: an nfet pair sits in the substrate inside a p ring
+on ``vss``, and a pfet pair sits in an n-well inside an n ring on ``vdd``.
+``-ring`` may name the ring type, and a type that does not suit the leaf is
+refused. Every row starts
 and ends with a drain column, so its columns read drain, source, drain and so
 on, and the units between two columns alternate in direction. Two units that
 share a drain column must be the same device. The tiler adds a dummy at both
@@ -95,8 +108,9 @@ ends of every row.
      - gates of A and B
    * - ``s``
      - common source
-   * - ``vss``
-     - substrate body and guard ring
+   * - ``vss``, ``vdd``
+     - body net and guard ring, ``vss`` for nfets and ``vdd`` (the n-well)
+       for pfets
 
 Rows are placed in bands of two that face a shared gate channel. The upper
 row of a band is flipped, with its gate contacts down, and the lower row is
@@ -169,7 +183,28 @@ the instance's port and is named NET_I (``da_0``, ``db_0`` and so on up to
 instance, because every ring taps the same substrate. The netlist holds one X
 line an instance and a copy of the subcircuit of CELL, so LVS of the array
 needs no other cell. ``diffpair_abut`` is a 2 x 2 array of ``diffpair``, so
-it holds one abutment side by side and one stacked. The boundary of a tile is
+it holds one abutment side by side and one stacked.
+
+``-cell`` can also name a list of built cells, one for each column or one for
+each instance in row order, for example ``tile abut -name abut_pn -cell
+{diffpair pdiffpair} -columns 2 -rows 1``. The instances of a row are placed
+from left to right with their boundaries touching and their upper edges
+aligned, and the rows are stacked with their left edges aligned. When there
+is more than one row, every instance of a row must have the same boundary
+height, because a shorter one would leave a gap against the next row. Rows
+of unequal width, and instances of unequal height in a single row, are
+accepted, and the boundary of the array is the rectangle over all instances.
+The netlist holds one copy of the subcircuit of each distinct cell.
+
+Only ``vss`` is shared by the instances, because every p ring taps the same
+substrate. Every other net is brought up per instance, including the n-well
+net ``vdd`` of a pfet tile, because the wells of two abutted tiles are
+separate pockets. ``abut_nn`` (two ``pdiffpair`` tiles) has the ports
+``vdd_0`` and ``vdd_1``, and ``abut_pn`` (``diffpair`` beside ``pdiffpair``)
+has ``vdd_1`` and ``vss``. The wells of two abutted pfet tiles are 1.27 um
+apart (nwell.2a).
+
+The boundary of a tile is
 not a multiple of the 0.15 um placement grid, so the leaves of the later
 instances of an array lie off that grid. They stay on the 5 nm manufacturing
 grid.
@@ -177,20 +212,26 @@ grid.
 Ring and boundary
 ~~~~~~~~~~~~~~~~~
 
-Every tiled cell is enclosed in a closed p+ ring to ``vss``, drawn to fit the
-routed core at the spacings above. Each side is made of ``ptap_strip`` leaves
+Every tiled cell is enclosed in a closed ring on its body net, drawn to fit
+the routed core at the spacings above. A p ring is p+ tap in the substrate
+on ``vss``. An n ring is n+ tap on ``vdd`` in an n-well that covers the ring
+by 0.18 um (diff/tap.10) and everything inside it. Each side is made of tap strip leaves
 from its start, and the part shorter than a strip at its end is painted as
 tap, li and metal 1 without a contact, which the neighbouring strips serve.
-The outer column of every dummy is joined to the ring in metal 1. The ``vss``
+The outer column of every dummy is joined to the ring in metal 1. The body
 port is labelled on the upper left corner of the ring. ``tile ring`` draws the
-same ring 0.45 um outside the bounding box of an existing cell. Only
-``-type p`` is drawn at this release, because the n-well tap strip does not
-exist yet.
+same ring 0.45 um outside the bounding box of an existing cell, on ``vss``
+for ``-type p`` and on ``vdd`` for ``-type n``. It reads the layouts of the
+cell and its children and refuses a ring type that does not suit a device in
+them.
 
 The boundary of a tile (its ``FIXED_BBOX``, which is also the LEF size) lies
 outside every drawn layer by at least half the spacing rule of that layer, so
 that two tiles abutted at their boundaries are DRC clean. The implant sets the
-margin. ``check/boundary.py`` measures the least margin of every GDS layer of
+margin of a p ring tile (0.315 um beyond the tap). The n-well sets that of an
+n ring tile, 0.18 um of well beyond the tap and half of nwell.2a (1.27 um)
+beyond the well, 0.815 um in all, so that two n-wells on different nets
+abutted keep their spacing. ``check/boundary.py`` measures the least margin of every GDS layer of
 a built tile against the LEF boundary and fails below half the layer's
 spacing rule. ``make test`` runs it on every tile.
 
@@ -213,7 +254,7 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
    * - ``name``
      - the cell name is that of a leaf in the leaf folder, of a cell already
        loaded in Magic or on Magic's search path (the PDK libraries), or, for
-       a ring or an array, of the cell it holds
+       a ring or an array, of a cell it holds
    * - ``leaf``
      - the leaf folder does not exist, the leaf, its dummy or ``ptap_strip``
        is missing from it, the leaf name does not give its size, or an
@@ -240,7 +281,10 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
        routing of B (``ABBA BAAB BAAB ABBA`` is refused, ``ABBA BAAB ABBA
        BAAB`` is accepted)
    * - ``shape``
-     - a 1 x 1 array is asked for, which has no abutment
+     - a 1 x 1 array is asked for, which has no abutment, a list of cells
+       has a length other than 1, the column count or the instance count,
+       or, in an array of more than one row, a row holds boundaries of
+       unequal height
    * - ``cell``
      - the cell of an array is not built (its ``.mag`` or ``.spice`` is
        missing from the output folder), is already loaded in Magic from
@@ -249,10 +293,13 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
    * - ``port``
      - the cell of an array has no port, a port labelled on a layer other
        than metal 1 to 5, or layout ports that differ from its ``.subckt``
+   * - ``ring-type``
+     - the ring type asked for does not suit the devices of the leaf or of
+       the enclosed cell (an n ring around nfets, a p ring around pfets)
    * - ``grid``
      - a leaf would be placed off the 0.15 um grid
    * - ``type``
-     - a ring of a type other than p is asked for
+     - a ring of a type other than p or n is asked for
 
 Outputs
 -------
@@ -431,6 +478,18 @@ The picture is rendered from the built GDS by ``make pictures``
      - 2 x 2 ``diffpair``
      - 15.66 x 15.96
      - 249.93
+   * - ``pdiffpair``
+     - ABBA over BAAB, pfets
+     - 8.83 x 8.98
+     - 79.29
+   * - ``abut_pn``
+     - ``diffpair`` beside ``pdiffpair``
+     - 16.66 x 8.98
+     - 149.61
+   * - ``abut_nn``
+     - two ``pdiffpair``
+     - 17.66 x 8.98
+     - 158.59
 
 The areas are the figures of ``signoff run signoff/tiles.toml``, taken over
 the boundary. The first drawing of ``diffpair``, with its tracks outside the
@@ -554,3 +613,48 @@ drawing. At the five sign-off corners it reads 0.000016 to 0.000018 uV.
 The crossing of passives against transistors does not apply to this bench,
 because the pair holds no kit resistor or capacitor and its extracted wiring
 does not change with the corner.
+
+Reference pfet pair
+-------------------
+
+``pdiffpair`` is the pfet counterpart of ``diffpair``, tiled as ABBA over
+BAAB with 4 units of ``pfet_01v8`` a device (W = 2 um, L = 0.5 um a unit) in
+an n-well inside an n+ ring on ``vdd``. It measures 8.83 um by 8.98 um
+(79.3 um2), larger than ``diffpair`` because its boundary lies 0.815 um
+outside the ring.
+
+Its bench ``bench/pdiffpair.sp`` holds the well and ring at ``vdd``, feeds
+the common source from an ideal 20 uA tail out of ``vdd`` and holds both
+drains at 0 V. The input common mode is one sixth of ``vdd``, because at one
+third the tail lifts the source 35 mV above the well at ss_cold. At one sixth
+the source stays at least 0.19 V below ``vdd`` and each pfet has at least
+1.26 V across it, with ``|Vgs|`` 0.10 V above ``|Vth|`` at every corner and
+crossing (read once on the schematic with ``signoff sim --schematic``). The
+kit draws the threshold shift of ``pfet_01v8`` with 5.856 mV um / sqrt(W L)
+and no geometry factor, which gives an offset sigma of 4.14 mV for the pair.
+The sweep is therefore widened to plus and minus 30 mV, six times the
+4970 uV limit of the stretch row ``pdiffpair_offset_sigma`` (the estimate
+plus 20 %). The offset is printed as for ``diffpair``, and the project's row
+``pdiffpair_offset`` holds its magnitude without mismatch to 50 uV at the
+five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Source
+     - Offset sigma of ``pdiffpair``
+   * - kit-scaled estimate (``kit::pair_offset_sigma``)
+     - 4.14 mV
+   * - 40 mismatch samples of the extracted pair at tt
+       (``signoff run signoff/tiles.toml``, row ``pdiffpair_offset_sigma``)
+     - 3.96 mV
+
+The largest of the 40 samples is 6.84 mV. Without mismatch, the offset reads
+0.000022 to 0.000044 uV at the five corners, and 0.000026 to 0.000046 uV at
+the four supply crossings (ss_cold and ss_hot at 1.89 V, ff_hot and ff_cold
+at 1.71 V), with ``signoff sim signoff/tiles.toml pdiffpair --corner CORNER
+--at vdd=V``. The bench is checked in ``tests/bench_pdiffpair.test`` with the
+same cases as ``diffpair``. A 1 mV source in series with ``ga`` or ``gb``
+reads +1000 or -1000 uV within 1 uV, 29.9 mV reads within 1 %, and 30.1 mV
+gives no figure.
