@@ -63,7 +63,7 @@ test tiler-build-6 {an off-centre pattern is refused inside magic, and nothing i
 
 test tiler-build-7 {an unknown primitive is refused, and nothing is written} -body {
     build unknown
-} -result {1 {tile mirror: primitive: unknown primitive, expected pair, ring or abut} {}}
+} -result {1 {tile spiral: primitive: unknown primitive, expected pair, mirror, ring or abut} {}}
 
 test tiler-build-8 {the built netlist repeats every unit and writes no m=} -body {
     set channel [open build/tiles/diffpair.spice]
@@ -132,6 +132,18 @@ test tiler-build-22 {a second call may not take leaves from another folder than 
 } -cleanup {
     unset env(TILE_LEAFDIR)
 } -result [list 1 "tile pair: leaf: nfet_unit_w2_l05 is already loaded from [file join $root leaf], not from [file normalize [file join $scratch leafcopy2]]" {pair_default.gds pair_default.lef pair_default.mag pair_default.rules.txt pair_default.spice}]
+
+test tiler-build-23 {a ring around a tile built by an earlier run holds that tile} -setup {
+    set outdir [file join $scratch ring_built]
+    file mkdir $outdir
+    file copy build/tiles/diffpair.mag $outdir
+} -body {
+    set code [catch {exec {*}$magic tiler/build.tcl tests/cases/tile_ring_built.tcl $outdir 2>@1} output]
+    set channel [open [file join $outdir ring_built.mag]]
+    set text [read $channel]
+    close $channel
+    list $code [regexp -line {^use diffpair } $text] [regexp {(diffpair|_strip|_unit_|_dummy_)\S* couldn.t be read} $output]
+} -result {0 1 0}
 
 # circular-structure check of the makefile on a magic log
 proc circular {log} {

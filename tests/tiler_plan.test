@@ -231,6 +231,67 @@ test pfet-8 {the report names the n ring and the well net} -body {
         [regexp -line {^dummies added: 4, each off, with gate, outer column and body on vdd$} $text]
 } -result {1 1}
 
+# mirror
+proc mirror_plan {ratio pattern} {
+    ::tiler::plan mirror -name mirror -leaf nfet_unit_w2_l05 -ratio $ratio -pattern $pattern -leafdir $::leafdir
+}
+test mirror-1 {auto places 4:4 with the reference in the middle} -body {
+    dict get [mirror_plan {4 4} auto] rows
+} -result {ORRO ORRO}
+test mirror-2 {auto places 4:36 with the reference pair on the centre} -body {
+    dict get [mirror_plan {4 36} auto] rows
+} -result {OOOOOOOOORROOOOOOOOO OOOOOOOOORROOOOOOOOO}
+test mirror-3 {auto places 4:40 with the reference at the row ends, the only drain-legal places} -body {
+    dict get [mirror_plan {4 40} auto] rows
+} -result {ROOOOOOOOOOOOOOOOOOOOR ROOOOOOOOOOOOOOOOOOOOR}
+test mirror-4 {a ratio that is not in multiples of 4 is refused} -body {
+    refusal {mirror_plan {3 30} auto}
+} -result {tile mirror: multiple-of-4: -ratio {3 30}: 3 is not a multiple of 4}
+test mirror-5 {a hand pattern with one unit moved is refused} -body {
+    refusal {mirror_plan {4 4} {ORRO OROR}}
+} -result {tile mirror: centroid: centroid off the array centre in unit pitches, device R at dx 0.25 dy 0, device O at dx -0.25 dy 0}
+test mirror-6 {a pattern that is legal but not its own image about both centre lines is refused} -body {
+    refusal {mirror_plan {4 4} {ROOR ORRO}}
+} -result {tile mirror: mirror-image: the pattern {ROOR ORRO} is not its own image about both centre lines}
+test mirror-7 {a given pattern that is its own image is kept} -body {
+    set plan [mirror_plan {4 4} {ROOR ROOR}]
+    list [dict get $plan rows] [dict get $plan chosen_by]
+} -result {{ROOR ROOR} {}}
+test mirror-8 {the units and dummies of a mirror} -body {
+    set plan [mirror_plan {4 4} auto]
+    list [lrange [dict get $plan units] 0 1] [dict get $plan dummies] [dict get $plan ports] [dict get $plan self]
+} -result {{{row 0 col 0 letter O drain out gate ref} {row 0 col 1 letter R drain ref gate ref}} {{row 0 side left net out} {row 0 side right net out} {row 1 side left net out} {row 1 side right net out}} {ref out s vss} {ref out s}}
+test mirror-9 {a garbled ratio is refused} -body {
+    list [refusal {mirror_plan {4} auto}] [refusal {mirror_plan {4 x} auto}] [refusal {mirror_plan {4 40 400} auto}]
+} -result {{tile mirror: option: -ratio "4" is not two positive integers} {tile mirror: option: -ratio "4 x" is not two positive integers} {tile mirror: option: -ratio "4 40 400" is not two positive integers}}
+test mirror-10 {a mirror takes -ratio, not -units} -body {
+    refusal {::tiler::plan mirror -name mirror -leaf nfet_unit_w2_l05 -units 4 -pattern auto -leafdir $leafdir}
+} -result {tile mirror: option: unknown option "-units"}
+test mirror-11 {letters of a pair are refused in a mirror pattern} -body {
+    refusal {mirror_plan {4 4} {ABBA BAAB}}
+} -result {tile mirror: pattern: row 0 "ABBA" holds a letter other than R or O}
+test mirror-12 {counts that no even array can place are refused by auto} -body {
+    refusal {::tiler::auto_pattern {R 4 O 2} {R O}}
+} -match glob -result {tile mirror: auto: no placement of 4 2 units *}
+test mirror-13 {too many placements to try are refused} -body {
+    set ::tiler::auto_limit 10
+    refusal {mirror_plan {8 80} auto}
+} -cleanup {
+    set ::tiler::auto_limit 20000
+} -result {tile mirror: auto: 231 placements to try on 2 rows, more than 10, so the pattern must be given}
+test mirror-14 {the netlist of a mirror: reference diode-connected, output on ref's gate} -body {
+    set file [file join $outdir mirror.spice]
+    ::tiler::write_netlist [mirror_plan {4 4} auto] $file
+    lrange [read_lines $file] 1 3
+} -result {{.subckt mirror ref out s vss} {XO0_0 out ref s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5} {XR0_1 ref ref s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5}}
+test mirror-15 {the report says the pattern was chosen by auto and names the self-symmetric nets} -body {
+    set file [file join $outdir mirror.rules.txt]
+    ::tiler::write_rules [mirror_plan {4 4} auto] $file
+    set text [join [read_lines $file] \n]
+    list [regexp -line {^pattern, top row first, with dummies \(D\), chosen by -pattern auto:$} $text] \
+        [regexp -line {^  ref: its own image about both centre lines$} $text]
+} -result {1 1}
+
 # pattern
 test pattern-1 {empty pattern} -body {
     refusal {plan {} 4}
@@ -351,7 +412,7 @@ test pass-3 {ABBA over BAAB dummies} -body {
 } -result {{row 0 side left net da} {row 0 side right net da} {row 1 side left net db} {row 1 side right net db}}
 test pass-4 {ABBA over BAAB units} -body {
     dict get [plan {ABBA BAAB} 4] units
-} -result {{row 0 col 0 letter A drain_left 1} {row 0 col 1 letter B drain_left 0} {row 0 col 2 letter B drain_left 1} {row 0 col 3 letter A drain_left 0} {row 1 col 0 letter B drain_left 1} {row 1 col 1 letter A drain_left 0} {row 1 col 2 letter A drain_left 1} {row 1 col 3 letter B drain_left 0}}
+} -result {{row 0 col 0 letter A drain da gate ga} {row 0 col 1 letter B drain db gate gb} {row 0 col 2 letter B drain db gate gb} {row 0 col 3 letter A drain da gate ga} {row 1 col 0 letter B drain db gate gb} {row 1 col 1 letter A drain da gate ga} {row 1 col 2 letter A drain da gate ga} {row 1 col 3 letter B drain db gate gb}}
 test pass-5 {ABBAABBA over BAABBAAB} -body {
     set result [plan {ABBAABBA BAABBAAB} 8]
     list [dict get $result nunits] [dict get $result columns] [dict get $result quadrants] \

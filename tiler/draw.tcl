@@ -1,11 +1,8 @@
 # magic drawing for the planned tiles; coordinates are internal units (5 nm)
 
 namespace eval ::tiler {
-    variable pitch 180              ;# contact column to contact column of a unit leaf
     variable grid 30                ;# placement grid of every leaf, 0.15 um
     variable column_half 26         ;# half width of a contact column's metal 1
-    variable pad_left 64            ;# gate pad metal 1 of a unit leaf, in leaf x
-    variable pad_right 116
     variable via1 52                ;# via1 contact with its metal enclosure
     variable via2 56                ;# via2 contact with its metal enclosure
     variable track_half 28          ;# half width of a metal 2 track, wide enough for via2
@@ -30,12 +27,37 @@ namespace eval ::tiler {
     }
 }
 
-# track centres in leaf y, for a row placed as drawn (gates up) and for its flipped
-# partner; the flipped row is the point image with a and b exchanged
+# source and drain tracks over each row and gate tracks over its pads, as centres in
+# leaf y for a row placed as drawn (up) and for its flipped partner (down), and the
+# strap slots of each net; a pair's flipped row is the point image with a and b
+# exchanged, and a mirror's rows are mirror images of each other
 namespace eval ::tiler {
-    variable tracks_up {s 364 da 280 db 196 ga 452 gb 536}
-    variable tracks_down {s 364 db 280 da 196 gb 452 ga 536}
-    variable straps {da 1 db -1 ga 2 gb -2 s 0}
+    variable routing {
+        pair {
+            up {s 364 da 280 db 196} gate_up {ga 452 gb 536}
+            down {s 364 db 280 da 196} gate_down {gb 452 ga 536}
+            straps {da 1 db -1 ga 2 gb -2 s 0}
+        }
+        mirror {
+            up {s 364 ref 280 out 196} gate_up {ref 452}
+            down {s 364 ref 280 out 196} gate_down {ref 452}
+            straps {ref {1 -1} out {2 -2} s 0}
+        }
+    }
+}
+
+# pitch and gate centre of a unit leaf, read from its file
+proc ::tiler::leaf_geometry {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+} $text -> x1 x2]} {
+        error "tile: leaf: $path has no FIXED_BBOX"
+    }
+    if {![regexp {<< [np]mos >>\nrect (-?\d+) -?\d+ (-?\d+) -?\d+\n<<} $text -> gate1 gate2]} {
+        error "tile: leaf: $path has no single gate rectangle"
+    }
+    list [expr {$x2 - $x1}] [expr {($gate1 + $gate2) / 2}]
 }
 
 proc ::tiler::rect {layer x1 y1 x2 y2} {
@@ -89,36 +111,30 @@ proc ::tiler::row_y {r leaf_y} {
     return [expr {$base + $band_height - $leaf_y}]
 }
 
-proc ::tiler::track_y {r net} {
-    variable tracks_up
-    variable tracks_down
-    set table [expr {$r % 2 ? $tracks_up : $tracks_down}]
+# kind is "" for a source or drain track, gate_ for a gate track
+proc ::tiler::track_y {tracks r net {kind ""}} {
+    set table [dict get $tracks $kind[expr {$r % 2 ? "up" : "down"}]]
     row_y $r [dict get $table $net]
 }
 
-proc ::tiler::draw_pair {plan} {
-    variable pitch
+proc ::tiler::draw_array {plan} {
     variable column_half
-    variable pad_left
-    variable pad_right
+    variable routing
     variable via1
     variable via2
     variable track_half
     variable strap_half
     variable strap_pitch
     variable strap_end
-    variable straps
     variable ring_side
     variable ring_end
 
+    set tracks [dict get $routing [dict get $plan class]]
+    lassign [leaf_geometry [file join [dict get $plan leafdir] [dict get $plan leaf].mag]] pitch gate_x
     set n [dict get $plan nunits]
     set nrows [llength [dict get $plan rows]]
     set last [expr {($n + 2) * $pitch}]
     set centre_x [expr {$last / 2}]
-    set unit_at {}
-    foreach unit [dict get $plan units] {
-        dict set unit_at [dict get $unit row],[dict get $unit col] [dict get $unit letter]
-    }
 
     # leaves, right dummies mirrored so that their strapped column is outside
     for {set r 0} {$r < $nrows} {incr r} {
@@ -135,10 +151,12 @@ proc ::tiler::draw_pair {plan} {
     set x1 [expr {-$track_half}]
     set x2 [expr {$last + $track_half}]
     for {set r 0} {$r < $nrows} {incr r} {
-        foreach net {s da db ga gb} {
-            set y [track_y $r $net]
-            rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
-            dict lappend track_ys $net $y
+        foreach kind {"" gate_} {
+            foreach net [dict keys [dict get $tracks ${kind}up]] {
+                set y [track_y $tracks $r $net $kind]
+                rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+                dict lappend track_ys $net $y
+            }
         }
     }
 
@@ -147,16 +165,15 @@ proc ::tiler::draw_pair {plan} {
     for {set r 0} {$r < $nrows} {incr r} {
         set x $pitch
         foreach net [lindex $columns $r] {
-            via via1 $via1 $x [track_y $r $net]
+            via via1 $via1 $x [track_y $tracks $r $net]
             incr x $pitch
         }
     }
 
     # gate pads onto the gate track of their device
-    dict for {place letter} $unit_at {
-        lassign [split $place ,] r k
-        set x [expr {($k + 1) * $pitch + ($pad_left + $pad_right) / 2}]
-        via via1 $via1 $x [track_y $r g[string tolower $letter]]
+    foreach unit [dict get $plan units] {
+        set x [expr {([dict get $unit col] + 1) * $pitch + $gate_x}]
+        via via1 $via1 $x [track_y $tracks [dict get $unit row] [dict get $unit gate] gate_]
     }
 
     # dummy outer columns to the ring
@@ -167,17 +184,20 @@ proc ::tiler::draw_pair {plan} {
         rect metal1 [expr {$last + $column_half}] $y1 [expr {$last + $ring_side}] $y2
     }
 
-    # metal 3 straps joining the tracks of each net, as point images about the centre
+    # metal 3 straps joining the tracks of each net, the port on its first strap
     set index 0
-    dict for {net slot} $straps {
-        set x [expr {$centre_x + $slot * $strap_pitch}]
-        set ys [dict get $track_ys $net]
+    dict for {net slots} [dict get $tracks straps] {
+        set ys [lsort -unique -integer [dict get $track_ys $net]]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $strap_end}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $strap_end}]
-        rect metal3 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2
-        foreach y $ys {
-            via via2 $via2 $x $y
+        foreach slot $slots {
+            set x [expr {$centre_x + $slot * $strap_pitch}]
+            rect metal3 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2
+            foreach y $ys {
+                via via2 $via2 $x $y
+            }
         }
+        set x [expr {$centre_x + [lindex $slots 0] * $strap_pitch}]
         port_label $net metal3 [expr {$x - $strap_half}] $y1 [expr {$x + $strap_half}] $y2 [incr index]
     }
 
@@ -185,9 +205,12 @@ proc ::tiler::draw_pair {plan} {
     set top [row_y 0 0]
     set bottom [row_y [expr {$nrows - 1}] 0]
     set centre_y [expr {($top + $bottom) / 2}]
-    comment "lmt:class:pair" $centre_x $centre_y
+    comment "lmt:class:[dict get $plan class]" $centre_x $centre_y
     foreach pair [dict get $plan matched] {
         comment "lmt:match:[join $pair :]" $centre_x $centre_y
+    }
+    foreach net [dict get $plan self] {
+        comment "lmt:self:$net" $centre_x $centre_y
     }
     foreach unit [dict get $plan units] {
         comment "lmt:unit:[dict get $unit letter]" \

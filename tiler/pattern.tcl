@@ -12,7 +12,30 @@ namespace eval ::tiler {
     }
 }
 
-proc ::tiler::refuse {rule text {primitive pair}} {
+# the letters of a primitive's devices, the nets of their units, its ports and matched
+# nets, and the symmetry that its routing is drawn with
+namespace eval ::tiler {
+    variable primitives {
+        pair {
+            letters {A B} count -units symmetry point
+            nets {A {drain da gate ga} B {drain db gate gb}}
+            ports {da db ga gb s} matched {{da db} {ga gb}} self {}
+        }
+        mirror {
+            letters {R O} count -ratio symmetry mirror
+            nets {R {drain ref gate ref} O {drain out gate ref}}
+            ports {ref out s} matched {} self {ref out s}
+        }
+    }
+    variable planning pair
+    variable auto_limit 20000
+}
+
+proc ::tiler::refuse {rule text {primitive ""}} {
+    variable planning
+    if {$primitive eq ""} {
+        set primitive $planning
+    }
     return -code error -errorcode [list TILER $rule] "tile $primitive: $rule: $text"
 }
 
@@ -59,23 +82,18 @@ proc ::tiler::pitches {sum count} {
     return [expr {double($sum) / $count}]
 }
 
-proc ::tiler::plan {primitive args} {
+# the options of a call: required ones, one count option and the optional ones
+proc ::tiler::read_options {primitive args} {
     variable leafdir
-    variable device_types
-
-    if {$primitive ne "pair"} {
-        return -code error -errorcode {TILER primitive} \
-            "tile $primitive: primitive: no plan for primitive \"$primitive\", only pair is planned"
-    }
-
-    # options
+    variable primitives
+    set count [dict get $primitives $primitive count]
     if {[llength $args] % 2} {
         refuse option "option [lindex $args end] has no value"
     }
     set options [dict create -leafdir $leafdir]
     set given {}
     foreach {key value} $args {
-        if {$key ni {-name -leaf -units -pattern -leafdir -ring}} {
+        if {$key ni [list -name -leaf $count -pattern -leafdir -ring]} {
             refuse option "unknown option \"$key\""
         }
         if {$key in $given} {
@@ -84,120 +102,152 @@ proc ::tiler::plan {primitive args} {
         lappend given $key
         dict set options $key $value
     }
-    foreach key {-name -leaf -units -pattern} {
+    foreach key [list -name -leaf $count -pattern] {
         if {$key ni $given} {
             refuse option "missing option $key"
         }
     }
-    set name [dict get $options -name]
-    set leaf [dict get $options -leaf]
-    set units [dict get $options -units]
-    set pattern [dict get $options -pattern]
-    set dir [dict get $options -leafdir]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        refuse option "-name \"$name\" is not a cell name"
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $options -name]]} {
+        refuse option "-name \"[dict get $options -name]\" is not a cell name"
     }
-    if {![regexp {^[1-9][0-9]*$} $units]} {
-        refuse option "-units \"$units\" is not a positive integer"
-    }
+    return $options
+}
 
-    # leaves
+# units a letter from -units (the same for both) or -ratio {REF OUT}
+proc ::tiler::letter_counts {primitive options} {
+    variable primitives
+    set letters [dict get $primitives $primitive letters]
+    set count [dict get $primitives $primitive count]
+    set value [dict get $options $count]
+    if {$count eq "-units"} {
+        if {![regexp {^[1-9][0-9]*$} $value]} {
+            refuse option "-units \"$value\" is not a positive integer"
+        }
+        set value [list $value $value]
+    } elseif {![string is list $value] || [llength $value] != 2 ||
+            ![regexp {^[1-9][0-9]*$} [lindex $value 0]] || ![regexp {^[1-9][0-9]*$} [lindex $value 1]]} {
+        refuse option "-ratio \"$value\" is not two positive integers"
+    }
+    set counts {}
+    foreach letter $letters units $value {
+        dict set counts $letter $units
+    }
+    return $counts
+}
+
+# the leaf and its dummy and strip, with the device type that the name gives
+proc ::tiler::read_leaf {primitive name options} {
+    variable device_types
+    set dir [dict get $options -leafdir]
+    set leaf [dict get $options -leaf]
     if {![file isdirectory $dir]} {
         refuse leaf "-leafdir $dir is not a folder"
     }
-    check_name pair $name $dir
+    check_name $primitive $name $dir
     set size [leaf_size $leaf]
     if {$size eq ""} {
         refuse leaf "\"$leaf\" is not of the form nfet_unit_w<W>_l<L> or pfet_unit_w<W>_l<L>"
     }
     lassign $size type w l
-    dict with device_types $type {}
+    set found [dict get $device_types $type]
+    set ring [dict get $found ring]
     if {[dict exists $options -ring] && [dict get $options -ring] ne $ring} {
         refuse ring-type "$type leaves need a ring of type $ring, not [dict get $options -ring]"
     }
     regsub {_unit_} $leaf _dummy_ dummy
-    foreach cell [list $leaf $dummy $strip] {
+    foreach cell [list $leaf $dummy [dict get $found strip]] {
         if {![file isfile [file join $dir $cell.mag]]} {
             refuse leaf "$cell.mag is missing from $dir"
         }
     }
+    dict merge $found [dict create leafdir [file normalize $dir] leaf $leaf dummy $dummy type $type w $w l $l]
+}
 
-    # pattern
+# rows of equal length in the primitive's letters
+proc ::tiler::check_rows {pattern letters} {
     if {![string is list $pattern]} {
         refuse pattern "the pattern is not a Tcl list"
     }
     if {[llength $pattern] == 0} {
         refuse pattern "the pattern is empty"
     }
-    set nrows [llength $pattern]
-    set nunits [string length [lindex $pattern 0]]
+    set width [string length [lindex $pattern 0]]
     set r 0
     foreach row $pattern {
         if {$row eq ""} {
             refuse pattern "row $r is empty"
         }
-        if {![regexp {^[AB]+$} $row]} {
-            refuse pattern "row $r \"$row\" holds a letter other than A or B"
+        if {![regexp "^\[[join $letters ""]\]+\$" $row]} {
+            refuse pattern "row $r \"$row\" holds a letter other than [join $letters { or }]"
         }
-        if {[string length $row] != $nunits} {
-            refuse pattern "row $r has [string length $row] units, row 0 has $nunits"
+        if {[string length $row] != $width} {
+            refuse pattern "row $r has [string length $row] units, row 0 has $width"
         }
         incr r
     }
+}
 
-    # counts and array shape
-    foreach letter {A B} {
-        set count [regexp -all $letter [join $pattern ""]]
-        if {$count != $units} {
-            refuse units "device $letter has $count units in the pattern, -units is $units"
+proc ::tiler::check_counts {pattern counts count_option} {
+    dict for {letter units} $counts {
+        set found [regexp -all $letter [join $pattern ""]]
+        if {$found != $units} {
+            set given [expr {$count_option eq "-units" ? "-units is $units" : "-ratio gives $units"}]
+            refuse units "device $letter has $found units in the pattern, $given"
         }
     }
-    if {$units % 4} {
-        refuse multiple-of-4 "-units $units is not a multiple of 4"
+    dict for {letter units} $counts {
+        if {$units % 4} {
+            set text [expr {$count_option eq "-units" ? "-units $units" : "-ratio {[dict values $counts]}: $units"}]
+            refuse multiple-of-4 "$text is not a multiple of 4"
+        }
     }
-    if {$nrows % 2} {
-        refuse even-rows "the pattern has $nrows rows"
+    if {[llength $pattern] % 2} {
+        refuse even-rows "the pattern has [llength $pattern] rows"
     }
-    if {$nunits % 2} {
-        refuse even-columns "each row holds $nunits units"
+    if {[string length [lindex $pattern 0]] % 2} {
+        refuse even-columns "each row holds [string length [lindex $pattern 0]] units"
     }
+}
 
-    # units, quadrants and centroid sums
-    set unitlist {}
-    foreach letter {A B} {
+# quadrant counts and centroid offsets of each letter, in unit pitches: {quadrants centroid}
+proc ::tiler::quadrants {pattern counts} {
+    set nrows [llength $pattern]
+    set width [string length [lindex $pattern 0]]
+    dict for {letter units} $counts {
         dict set quadrants $letter {q1 0 q2 0 q3 0 q4 0}
         set xsum($letter) 0
         set ysum($letter) 0
     }
     set r 0
     foreach row $pattern {
-        for {set k 0} {$k < $nunits} {incr k} {
+        for {set k 0} {$k < $width} {incr k} {
             set letter [string index $row $k]
             set upper [expr {2 * $r < $nrows}]
-            set right [expr {2 * $k >= $nunits}]
+            set right [expr {2 * $k >= $width}]
             set q [lindex {q3 q4 q2 q1} [expr {2 * $upper + $right}]]
             dict set quadrants $letter $q [expr {[dict get $quadrants $letter $q] + 1}]
-            incr xsum($letter) [expr {2 * $k + 1 - $nunits}]
+            incr xsum($letter) [expr {2 * $k + 1 - $width}]
             incr ysum($letter) [expr {$nrows - 2 * $r - 1}]
-            lappend unitlist [dict create row $r col $k letter $letter drain_left [expr {$k % 2 == 0}]]
         }
         incr r
     }
 
-    set quota [expr {$units / 4}]
     set wrong {}
-    foreach letter {A B} {
-        set counts [dict get $quadrants $letter]
-        if {[lsort -unique [dict values $counts]] ne $quota} {
-            lappend wrong "device $letter has $counts"
+    dict for {letter units} $counts {
+        set quota [expr {$units / 4}]
+        if {[lsort -unique [dict values [dict get $quadrants $letter]]] ne $quota} {
+            lappend wrong "device $letter has [dict get $quadrants $letter]"
+            lappend quotas $quota
         }
     }
     if {[llength $wrong]} {
-        refuse quadrant-count "[join $wrong {, }], every quadrant must hold $quota"
+        set quotas [lsort -unique $quotas]
+        set text [expr {[llength $quotas] == 1 ? "every quadrant must hold $quotas" : "every quadrant must hold a quarter of each device"}]
+        refuse quadrant-count "[join $wrong {, }], $text"
     }
 
     set wrong {}
-    foreach letter {A B} {
+    dict for {letter units} $counts {
         set dx [pitches $xsum($letter) [expr {2 * $units}]]
         set dy [pitches $ysum($letter) [expr {2 * $units}]]
         dict set centroid $letter [list dx $dx dy $dy]
@@ -208,11 +258,15 @@ proc ::tiler::plan {primitive args} {
     if {[llength $wrong]} {
         refuse centroid "centroid off the array centre in unit pitches, [join $wrong {, }]"
     }
+    list $quadrants $centroid
+}
 
-    # shared drains
+# units k and k + 1 (k odd) share a drain column, so they must be one device
+proc ::tiler::check_shared_drains {pattern} {
+    set width [string length [lindex $pattern 0]]
     set r 0
     foreach row $pattern {
-        for {set k 1} {$k + 1 < $nunits} {incr k 2} {
+        for {set k 1} {$k + 1 < $width} {incr k 2} {
             set left [string index $row $k]
             set right [string index $row $k+1]
             if {$left ne $right} {
@@ -221,44 +275,178 @@ proc ::tiler::plan {primitive args} {
         }
         incr r
     }
+}
 
-    # the tracks and connectors are drawn as point images with a and b exchanged,
-    # so the pattern must be its own point image with the letters exchanged
-    set image [string map {A B B A} [string reverse [join $pattern ""]]]
-    if {$image ne [join $pattern ""]} {
-        set image_rows [regexp -all -inline ".{$nunits}" $image]
-        refuse point-image "turned by 180 degrees with A and B exchanged the pattern reads {$image_rows}, not itself"
+# the routing of a pair is drawn as point images with a and b exchanged, and each
+# net of a mirror as its own image about both centre lines
+proc ::tiler::check_image {pattern symmetry letters} {
+    set width [string length [lindex $pattern 0]]
+    set text [join $pattern ""]
+    if {$symmetry eq "point"} {
+        lassign $letters first second
+        set image [string map [list $first $second $second $first] [string reverse $text]]
+        if {$image ne $text} {
+            set image_rows [regexp -all -inline ".{$width}" $image]
+            refuse point-image "turned by 180 degrees with $first and $second exchanged the pattern reads {$image_rows}, not itself"
+        }
+        return
     }
+    set mirrored [lmap row $pattern {string reverse $row}]
+    if {$mirrored ne $pattern || [lreverse $pattern] ne $pattern} {
+        refuse mirror-image "the pattern {$pattern} is not its own image about both centre lines"
+    }
+}
 
-    # column nets and dummies
+# the net of every column of every row, and the dummies on the end columns
+proc ::tiler::columns {pattern nets} {
+    set width [string length [lindex $pattern 0]]
     set columns {}
     set dummies {}
     set r 0
     foreach row $pattern {
-        set nets {}
-        for {set c 0} {$c <= $nunits} {incr c} {
+        set row_nets {}
+        for {set c 0} {$c <= $width} {incr c} {
             if {$c % 2} {
-                lappend nets s
+                lappend row_nets s
             } else {
-                lappend nets d[string tolower [string index $row [expr {min($c, $nunits - 1)}]]]
+                lappend row_nets [dict get $nets [string index $row [expr {min($c, $width - 1)}]] drain]
             }
         }
-        lappend columns $nets
-        lappend dummies [dict create row $r side left net [lindex $nets 0]]
-        lappend dummies [dict create row $r side right net [lindex $nets end]]
+        lappend columns $row_nets
+        lappend dummies [dict create row $r side left net [lindex $row_nets 0]]
+        lappend dummies [dict create row $r side right net [lindex $row_nets end]]
+        incr r
+    }
+    list $columns $dummies
+}
+
+# a mirror pattern for -pattern auto: the fewest rows that admit one, a quarter of the
+# units placed in the upper left quadrant and mirrored into the others, and of those the
+# placement with the reference nearest the centre
+proc ::tiler::auto_pattern {counts letters} {
+    variable auto_limit
+    lassign $letters reference output
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set quarter [expr {[dict get $counts $reference] / 4}]
+    for {set nrows 2} {$nrows <= $total / 2} {incr nrows 2} {
+        if {$total % $nrows || ($total / $nrows) % 2} {
+            continue
+        }
+        set width [expr {$total / $nrows}]
+        set half_rows [expr {$nrows / 2}]
+        set half_width [expr {$width / 2}]
+        set places {}
+        for {set r 0} {$r < $half_rows} {incr r} {
+            for {set k 0} {$k < $half_width} {incr k} {
+                lappend places [list $r $k]
+            }
+        }
+        set ways 1
+        for {set i 0} {$i < $quarter} {incr i} {
+            set ways [expr {$ways * ([llength $places] - $i) / ($i + 1)}]
+        }
+        if {$ways > $auto_limit} {
+            refuse auto "$ways placements to try on $nrows rows, more than $auto_limit, so the pattern must be given"
+        }
+        set best ""
+        foreach chosen [choose $places $quarter] {
+            set rows [lrepeat $nrows [string repeat $output $width]]
+            set spread 0
+            foreach place $chosen {
+                lassign $place r k
+                foreach row [list $r [expr {$nrows - 1 - $r}]] {
+                    foreach col [list $k [expr {$width - 1 - $k}]] {
+                        lset rows $row [string replace [lindex $rows $row] $col $col $reference]
+                    }
+                }
+                set spread [expr {$spread + (2 * $k + 1 - $width) ** 2 + (2 * $r + 1 - $nrows) ** 2}]
+            }
+            if {[catch {check_shared_drains $rows}]} {
+                continue
+            }
+            if {$best eq "" || $spread < [lindex $best 0]} {
+                set best [list $spread $rows]
+            }
+        }
+        if {$best ne ""} {
+            return [lindex $best 1]
+        }
+    }
+    refuse auto "no placement of [dict values $counts] units has even rows and columns, a quarter of each device in every quadrant and no two devices on one drain column"
+}
+
+# every way to pick count items from a list, in order
+proc ::tiler::choose {items count} {
+    if {$count == 0} {
+        return [list {}]
+    }
+    set found {}
+    for {set i 0} {$i <= [llength $items] - $count} {incr i} {
+        foreach rest [choose [lrange $items $i+1 end] [expr {$count - 1}]] {
+            lappend found [list [lindex $items $i] {*}$rest]
+        }
+    }
+    return $found
+}
+
+proc ::tiler::plan {primitive args} {
+    variable primitives
+    variable planning
+    if {![dict exists $primitives $primitive]} {
+        return -code error -errorcode {TILER primitive} \
+            "tile $primitive: primitive: no plan for primitive \"$primitive\", only [join [dict keys $primitives] { and }] are planned"
+    }
+    set planning $primitive
+    dict with primitives $primitive {}
+
+    set options [read_options $primitive {*}$args]
+    set name [dict get $options -name]
+    set counts [letter_counts $primitive $options]
+    set leaf [read_leaf $primitive $name $options]
+
+    # pattern, chosen when a mirror asks for auto
+    set pattern [dict get $options -pattern]
+    set chosen_by ""
+    if {$primitive eq "mirror" && $pattern eq "auto"} {
+        dict for {letter units} $counts {
+            if {$units % 4} {
+                refuse multiple-of-4 "-ratio {[dict values $counts]}: $units is not a multiple of 4"
+            }
+        }
+        set pattern [auto_pattern $counts $letters]
+        set chosen_by auto
+    }
+    check_rows $pattern $letters
+    check_counts $pattern $counts $count
+    lassign [quadrants $pattern $counts] quadrant_counts centroid
+    check_shared_drains $pattern
+    check_image $pattern $symmetry $letters
+    lassign [columns $pattern $nets] column_nets dummies
+
+    set units {}
+    set r 0
+    foreach row $pattern {
+        for {set k 0} {$k < [string length $row]} {incr k} {
+            set letter [string index $row $k]
+            lappend units [dict create row $r col $k letter $letter \
+                drain [dict get $nets $letter drain] gate [dict get $nets $letter gate]]
+        }
         incr r
     }
 
-    return [dict create name $name class pair leafdir [file normalize $dir] \
-        leaf $leaf dummy $dummy type $type model $model ring $ring strip $strip body $body \
-        w $w l $l rows $pattern nunits $nunits columns $columns units $unitlist \
-        dummies $dummies ports [list da db ga gb s $body] quadrants $quadrants \
-        centroid $centroid matched {{da db} {ga gb}}]
+    set call "tile $primitive -name $name -leaf [dict get $leaf leaf] $count {[dict get $options $count]} -pattern {[dict get $options -pattern]}"
+    if {$count eq "-units"} {
+        set call "tile $primitive -name $name -leaf [dict get $leaf leaf] -units [dict get $options -units] -pattern {$pattern}"
+    }
+    dict merge $leaf [dict create name $name class $primitive call $call chosen_by $chosen_by \
+        counts $counts rows $pattern nunits [string length [lindex $pattern 0]] \
+        columns $column_nets units $units dummies $dummies \
+        ports [list {*}$ports [dict get $leaf body]] quadrants $quadrant_counts \
+        centroid $centroid matched $matched self $self symmetry $symmetry]
 }
 
 proc ::tiler::call {plan} {
-    set units [expr {[llength [dict get $plan units]] / 2}]
-    return "tile [dict get $plan class] -name [dict get $plan name] -leaf [dict get $plan leaf] -units $units -pattern {[dict get $plan rows]}"
+    dict get $plan call
 }
 
 proc ::tiler::write_text {file lines} {
@@ -274,8 +462,7 @@ proc ::tiler::write_netlist {plan file} {
     lappend lines ".subckt [dict get $plan name] [dict get $plan ports]"
     foreach unit [dict get $plan units] {
         dict with unit {}
-        set device_net [string tolower $letter]
-        lappend lines "X$letter${row}_$col d$device_net g$device_net s $body $device"
+        lappend lines "X$letter${row}_$col $drain $gate s $body $device"
     }
 
     # each dummy is an off device from its shared end column to the body net
@@ -295,7 +482,8 @@ proc ::tiler::write_rules {plan file {extra {}}} {
     lappend lines "unit leaf [dict get $plan leaf], dummy leaf [dict get $plan dummy]"
     lappend lines "device [dict get $plan model] w=[dict get $plan w] l=[dict get $plan l]" ""
 
-    lappend lines "pattern, top row first, with dummies (D):"
+    set chosen [expr {[dict get $plan chosen_by] eq "auto" ? ", chosen by -pattern auto" : ""}]
+    lappend lines "pattern, top row first, with dummies (D)$chosen:"
     foreach row [dict get $plan rows] {
         lappend lines "  D [join [split $row ""] " "] D"
     }
@@ -323,6 +511,9 @@ proc ::tiler::write_rules {plan file {extra {}}} {
     lappend lines "matched nets:"
     foreach pair [dict get $plan matched] {
         lappend lines "  [join $pair " and "]: point images about the array centre, equal length, width and via count on every layer"
+    }
+    foreach net [dict get $plan self] {
+        lappend lines "  $net: its own image about both centre lines"
     }
     foreach line $extra {
         lappend lines $line

@@ -12,11 +12,11 @@ namespace eval ::tiler {
 
 proc tile {primitive args} {
     switch -- $primitive {
-        pair { ::tiler::tile_pair {*}$args }
+        pair - mirror { ::tiler::tile_array $primitive {*}$args }
         ring { ::tiler::tile_ring {*}$args }
         abut { ::tiler::tile_abut {*}$args }
         default {
-            error "tile $primitive: primitive: unknown primitive, expected pair, ring or abut"
+            error "tile $primitive: primitive: unknown primitive, expected pair, mirror, ring or abut"
         }
     }
 }
@@ -84,17 +84,18 @@ proc ::tiler::finish_cell {name boundary} {
     return $boundary
 }
 
-proc ::tiler::tile_pair {args} {
+# tile pair or tile mirror: a matched array of unit leaves in its ring
+proc ::tiler::tile_array {primitive args} {
     variable outdir
 
     # refusals come from the planner, before anything is drawn or written
-    set plan [plan pair {*}$args]
+    set plan [plan $primitive {*}$args]
     set name [dict get $plan name]
-    check_loaded pair $name
-    check_leaves pair $plan
+    check_loaded $primitive $name
+    check_leaves $primitive $plan
 
     start_cell $name [dict get $plan leafdir]
-    set inner [draw_pair $plan]
+    set inner [draw_array $plan]
     set boundary [draw_ring [dict get $plan ring] $inner [dict get $plan body]]
     lassign [finish_cell $name $boundary] x1 y1 x2 y2
 
@@ -139,7 +140,11 @@ proc ::tiler::tile_ring {args} {
         }
     }
 
+    # a built tile is read from the output folder, by a path magic can resolve
     start_cell $name $leafdir
+    if {$cell ni [cellname list allcells] && [file isfile [file join $outdir $cell.mag]]} {
+        addpath [file normalize $outdir]
+    }
     place $cell 0 0
     select top cell
     lassign [lmap value [box values] {string trimright $value i}] x1 y1 x2 y2

@@ -1,1 +1,1 @@
-tile mirror -name mirror_early -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
+tile spiral -name spiral_early -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}

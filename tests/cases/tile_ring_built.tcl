@@ -1,0 +1,1 @@
+tile ring -name ring_built -type p -cell diffpair
