@@ -10,6 +10,7 @@ foreach part {layout_text rules ring symmetry} {
 namespace eval ::invariants {
     variable applies {
         pair {dummies centroid ring symmetry}
+        mirror {dummies centroid ring symmetry}
     }
     variable not_applicable {
         abut "an array of abutted tiles, each of which is checked as its own tile"
@@ -45,10 +46,15 @@ proc ::invariants::magic_stage {path work} {
     set flat [read_mag [file join $work ${cell}_flat.mag]]
     set nets {}
     set claims [claims [dict get $flat labels]]
-    if {[dict exists $claims match]} {
-        foreach claim [dict get $claims match] {
+    foreach kind {match self} {
+        if {![dict exists $claims $kind]} {
+            continue
+        }
+        foreach claim [dict get $claims $kind] {
             foreach net [split [lindex $claim 0] :] {
-                dict set nets $net [net_shapes ${cell}_flat [dict get $flat labels] $net $work]
+                if {![dict exists $nets $net]} {
+                    dict set nets $net [net_shapes ${cell}_flat [dict get $flat labels] $net $work]
+                }
             }
         }
     }
@@ -127,9 +133,10 @@ proc ::invariants::ring_rule {layers devices} {
         [list "  [dict get $result text]"]
 }
 
-# matched nets compared as images about the centre of the units
+# matched nets compared as images about the centre of the units, and each net that is
+# claimed as its own image compared with itself about both centre lines
 proc ::invariants::symmetry_rule {nets devices claims} {
-    if {![dict exists $claims match]} {
+    if {![dict exists $claims match] && ![dict exists $claims self]} {
         error "the cell claims no matched nets"
     }
     set xs {}
@@ -143,15 +150,29 @@ proc ::invariants::symmetry_rule {nets devices claims} {
     }
     set centre [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] \
                      [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+    set comparisons {}
+    if {[dict exists $claims match]} {
+        foreach claim [dict get $claims match] {
+            lassign [split [lindex $claim 0] :] first second
+            lappend comparisons [list "$first and $second" $first $second {point mirror_x mirror_y}]
+        }
+    }
+    if {[dict exists $claims self]} {
+        foreach claim [dict get $claims self] {
+            set net [lindex $claim 0]
+            lappend comparisons [list "$net about the vertical centre line" $net $net mirror_x]
+            lappend comparisons [list "$net about the horizontal centre line" $net $net mirror_y]
+        }
+    }
     set lines {}
     set faults 0
-    foreach claim [dict get $claims match] {
-        lassign [split [lindex $claim 0] :] first second
-        set result [symmetry_compare [dict get $nets $first] [dict get $nets $second] $centre]
+    foreach comparison $comparisons {
+        lassign $comparison title first second transforms
+        set result [symmetry_compare [dict get $nets $first] [dict get $nets $second] $centre $transforms]
         if {![dict get $result pass]} {
             incr faults
         }
-        lappend lines "  $first and $second:"
+        lappend lines "  $title:"
         foreach line [split [dict get $result text] \n] {
             lappend lines "    $line"
         }

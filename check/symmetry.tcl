@@ -11,6 +11,11 @@ namespace eval ::invariants {
 
     # internal unit in um
     variable unit 0.005
+
+    # an unmatched piece at least this many internal units wide and tall is a shape that
+    # has no image, whatever the totals say; thinner slivers come from a centre on the
+    # half unit
+    variable piece_limit 2
 }
 
 # layer -> rectangles, with repeated layers merged and empty layers dropped
@@ -234,6 +239,90 @@ proc ::invariants::unmatched_area {first second} {
     return $area
 }
 
+# runs covered by exactly one of two sorted run lists
+proc ::invariants::exclusive_runs {one other} {
+    set edges {}
+    foreach run [concat $one $other] {
+        lassign $run x1 x2
+        lappend edges [list $x1 1] [list $x2 -1]
+    }
+    set runs {}
+    set depth 0
+    set start ""
+    foreach edge [lsort -integer -index 0 $edges] {
+        lassign $edge x step
+        if {$depth == 1 && $start ne "" && $x > $start} {
+            if {[llength $runs] && [lindex $runs end 1] == $start} {
+                lset runs end 1 $x
+            } else {
+                lappend runs [list $start $x]
+            }
+        }
+        incr depth $step
+        set start $x
+    }
+    return $runs
+}
+
+# the bounding boxes of the 4-connected pieces of the area covered by exactly one set
+proc ::invariants::unmatched_pieces {first second} {
+    lassign [bands [list $first $second]] heights runs_first runs_second
+    set ys {}
+    foreach rectangle [concat $first $second] {
+        lappend ys [lindex $rectangle 1] [lindex $rectangle 3]
+    }
+    set ys [lsort -integer -unique $ys]
+    set parent {}
+    set boxes {}
+    set previous {}
+    set previous_ids {}
+    foreach height $heights one $runs_first other $runs_second y [lrange $ys 0 end-1] {
+        set band [exclusive_runs $one $other]
+        set ids {}
+        foreach run $band {
+            lappend ids [llength $parent]
+            lappend parent [llength $parent]
+            lappend boxes [list [lindex $run 0] $y [lindex $run 1] [expr {$y + $height}]]
+        }
+        foreach {i j} [lindex [overlaps $band $previous] 0] {
+            set upper [root $parent [lindex $ids $i]]
+            set lower [root $parent [lindex $previous_ids $j]]
+            if {$upper != $lower} {
+                lset parent $upper $lower
+                lassign [lindex $boxes $upper] ax1 ay1 ax2 ay2
+                lassign [lindex $boxes $lower] bx1 by1 bx2 by2
+                lset boxes $lower [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                    [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+            }
+        }
+        set previous $band
+        set previous_ids $ids
+    }
+    set pieces {}
+    set k 0
+    foreach up $parent {
+        if {$up == $k} {
+            lappend pieces [lindex $boxes $k]
+        }
+        incr k
+    }
+    return $pieces
+}
+
+# the widest of the pieces that are at least piece_limit in both directions, or ""
+proc ::invariants::largest_piece {pieces} {
+    variable piece_limit
+    set largest ""
+    foreach piece $pieces {
+        lassign $piece x1 y1 x2 y2
+        set size [expr {min($x2 - $x1, $y2 - $y1)}]
+        if {$size >= $piece_limit && ($largest eq "" || $size > [lindex $largest 0])} {
+            set largest [list $size $piece]
+        }
+    }
+    return [lindex $largest 1]
+}
+
 proc ::invariants::on_layer {shapes layer} {
     if {[dict exists $shapes $layer]} {
         return [dict get $shapes $layer]
@@ -285,16 +374,19 @@ proc ::invariants::symmetry_compare {shapes_a shapes_b centre {transforms {point
     foreach transform $transforms {
         set total 0
         set unmatched {}
+        set images {}
         foreach layer $layers {
             set first [image [on_layer $a $layer] $transform $cx2 $cy2]
             set area [unmatched_area $first [on_layer $b $layer]]
             dict set unmatched $layer $area
+            dict set images $layer $first
             incr total $area
         }
         dict set tried $transform $total
         if {$best eq "" || $total < [dict get $tried $best]} {
             set best $transform
             set best_unmatched $unmatched
+            set best_images $images
         }
     }
 
@@ -312,12 +404,16 @@ proc ::invariants::symmetry_compare {shapes_a shapes_b centre {transforms {point
         set area_difference [expr {abs($area_a - $area_b)}]
         set perimeter_difference [expr {abs($perimeter_a - $perimeter_b)}]
         set cut [expr {$layer in $cut_layers}]
+        set piece ""
+        if {$unmatched > 0} {
+            set piece [largest_piece [unmatched_pieces [dict get $best_images $layer] [on_layer $b $layer]]]
+        }
 
         # integer limits, so a value exactly at the limit passes
         set ok [expr {100 * $area_difference <= $limit * $larger_area
             && 100 * $perimeter_difference <= $limit * $larger_perimeter
             && 100 * $unmatched <= $limit * $larger_area
-            && (!$cut || $count_a == $count_b)}]
+            && (!$cut || $count_a == $count_b) && $piece eq ""}]
         set asymmetry [expr {max([percent $area_difference $larger_area],
             [percent $perimeter_difference $larger_perimeter],
             [percent $unmatched $larger_area])}]
@@ -329,7 +425,7 @@ proc ::invariants::symmetry_compare {shapes_a shapes_b centre {transforms {point
         dict set report $layer [dict create \
             area_a $area_a area_b $area_b \
             length_a [expr {$perimeter_a / 2}] length_b [expr {$perimeter_b / 2}] \
-            unmatched $unmatched count_a $count_a count_b $count_b \
+            unmatched $unmatched count_a $count_a count_b $count_b piece $piece \
             asymmetry $asymmetry verdict [expr {$ok ? "pass" : "fail"}]]
         if {!$ok} {
             set pass 0
@@ -358,6 +454,9 @@ proc ::invariants::symmetry_compare {shapes_a shapes_b centre {transforms {point
             {*}$area {*}$length [expr {[dict get $values unmatched] * $square}]]
         if {$layer in $cut_layers} {
             append text " count [dict get $values count_a]/[dict get $values count_b]"
+        }
+        if {[dict get $values piece] ne ""} {
+            append text " unmatched shape at [lmap value [dict get $values piece] {format %.3f [expr {$value * $unit}]}]"
         }
         append text " [dict get $values verdict]\n"
     }

@@ -174,12 +174,15 @@ test symmetry-18 {a shifted copy of a route fails} -body {
         [layer $result metal1 unmatched]
 } -result {0 2800 2800 160 160 3200}
 
-# a wire of 1000 x 20 shifted along itself leaves 40 units of unmatched area a unit
-test symmetry-19 {a wire shifted by 1.2 % of its area fails, by 1 % passes} -body {
+# a wire of 1000 x 20 shifted along itself leaves two end pieces 20 units tall; within
+# the 1 % totals they still fail as shapes without an image, and a one-unit sliver does not
+test symmetry-19 {a wire shifted by 1.2 % or 1 % of its area fails, by one unit passes} -body {
     set wire {metal1 {{0 0 1000 20}}}
     list [dict get [::invariants::symmetry_compare $wire {metal1 {{-994 -20 6 0}}} {0 0} point] pass] \
-        [dict get [::invariants::symmetry_compare $wire {metal1 {{-995 -20 5 0}}} {0 0} point] pass]
-} -result {0 1}
+        [dict get [::invariants::symmetry_compare $wire {metal1 {{-995 -20 5 0}}} {0 0} point] pass] \
+        [dict get [::invariants::symmetry_compare $wire {metal1 {{-999 -20 1 0}}} {0 0} point] pass] \
+        [dict get [::invariants::symmetry_compare $wire {metal1 {{-998 -20 2 0}}} {0 0} point] pass]
+} -result {0 0 1 0}
 
 # a U with a via on each arm, symmetric about x = 100
 set u_net {metal1 {{0 0 200 20} {0 0 20 100} {180 0 200 100}} via1 {{0 70 20 90} {180 70 200 90}}}

@@ -114,6 +114,19 @@ test invariants-magic-13 {a pfet dummy tied to vss fails} -body {
     list $code [lindex [verdicts $text] 0] [regexp {first device: its gate is on vss, not on the body net vdd} $text]
 } -result {1 {rule dummies: fail} 1}
 
+# mirror: each net is its own image about both centre lines
+test invariants-magic-14 {the built mirror passes every rule, its nets compared with themselves} -body {
+    lassign [check build/tiles/mirror9.mag] code text
+    list $code [verdicts $text] [regexp -all -line {^  (ref|out|s) about the (vertical|horizontal) centre line:$} $text]
+} -result {0 {{rule dummies: pass} {rule centroid: pass} {rule ring: pass} {rule symmetry: pass} {verdict: pass}} 6}
+
+# a metal 2 jog hangs below the lower row's out track at its left end only: 0.3 by 0.24 um,
+# so 0.072 um2 unmatched on each side of the centre line, 0.144 um2 in all
+test invariants-magic-15 {one extra jog on a self-symmetric net fails} -body {
+    lassign [check [damaged mirror_jog "" {"<< metal2 >>\n" "<< metal2 >>\nrect 100 120 160 168\n"} mirror9]] code text
+    list $code [lindex [verdicts $text] 3] [regexp {out about the vertical centre line:\n    transform mirror_x, unmatched 0.1440 um2\n[^\n]*\n[^\n]*\n    metal2 [^\n]* unmatched shape at 0.500 0.600 0.800 0.840 fail} $text]
+} -result {1 {rule symmetry: fail} 1}
+
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
