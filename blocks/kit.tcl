@@ -104,3 +104,18 @@ proc ::kit::geometry_factor {device w l {global ""} {fet ""}} {
 proc ::kit::pair_offset_sigma {device w l units {global ""} {fet ""}} {
     expr {sqrt(2.0 / $units) * [unit_vth_sigma $device $w $l $global $fet]}
 }
+
+# relative sigma of the current ratio of a mirror from its unit counts and the gm/Id of one
+# unit in 1/V, the threshold term alone because the kit's fet models draw no mismatch
+# other than delvto (no current-factor term)
+proc ::kit::mirror_ratio_sigma {device w l reference output gm_id {global ""} {fet ""}} {
+    foreach {name count} [list reference $reference output $output] {
+        if {![string is entier -strict $count] || $count <= 0} {
+            error "the $name unit count must be a positive integer, not \"$count\""
+        }
+    }
+    if {![string is double -strict $gm_id] || $gm_id <= 0} {
+        error "gm/Id must be a positive number, not \"$gm_id\""
+    }
+    expr {$gm_id * [unit_vth_sigma $device $w $l $global $fet] * sqrt(1.0 / $reference + 1.0 / $output)}
+}

@@ -61,6 +61,38 @@ test kit-10 {a model file without the device fails} -body {
     kit::unit_vth_sigma sky130_fd_pr__nokit_fet 2 0.5 $global $fet
 } -returnCodes error -match glob -result {* has no subcircuit sky130_fd_pr__nokit_fet}
 
+# mirror ratio at W = 2, L = 2 with gm/Id = 10 /V: (0.008 8/2 + 0.992)(0.035 7/2 + 0.965)
+# (0.001 56/4 + 0.999) = 1.024 x 1.0875 x 1.013 = 1.1281, so the unit sigma is
+# 3.356 mV / 2 x 1.1281 = 1.8929 mV, and 4:40 gives 10 x 1.8929 mV x sqrt(1/4 + 1/40) = 0.9927 %
+test kit-12 {mirror ratio sigma of 4:40 against the hand value} -body {
+    near [kit::mirror_ratio_sigma $nfet 2 2 4 40 10] 9.927e-3 0.001
+} -result 1
+
+# unit counts and gm/Id
+test kit-13 {a reference of no units fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 0 40 10
+} -returnCodes error -result {the reference unit count must be a positive integer, not "0"}
+
+test kit-14 {an output of no units fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 4 0 10
+} -returnCodes error -result {the output unit count must be a positive integer, not "0"}
+
+test kit-15 {a negative unit count fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 -4 40 10
+} -returnCodes error -result {the reference unit count must be a positive integer, not "-4"}
+
+test kit-16 {a fractional unit count fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 4 2.5 10
+} -returnCodes error -result {the output unit count must be a positive integer, not "2.5"}
+
+test kit-17 {a gm/Id that is not positive fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 4 40 0
+} -returnCodes error -result {gm/Id must be a positive number, not "0"}
+
+test kit-18 {a garbled gm/Id fails} -body {
+    kit::mirror_ratio_sigma $nfet 2 2 4 40 12.8x
+} -returnCodes error -result {gm/Id must be a positive number, not "12.8x"}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

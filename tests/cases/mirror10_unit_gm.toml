@@ -1,0 +1,6 @@
+include = "tests/cases/mirror_unit_gm.toml"
+
+[[bench]]
+name = "unit"
+deck = "tests/cases/mirror10_unit_gm.sp"
+cell = "mirror10"
