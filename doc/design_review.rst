@@ -187,9 +187,10 @@ pending list.
        bring it to about 0.3 %.
      - moderate
      - Mirrors are tiled from a long-channel leaf of their own.
-     - Monte Carlo stretch row mirror10_ratio_sigma in the tiles
-       configuration. Pending: tiles:spec:mirror10_ratio,
-       library:primitive:mirror.
+     - The stretch row mirror10_ratio_sigma of ``signoff run
+       signoff/tiles.toml`` (0.327 % over 40 samples with L = 8 um units),
+       and the geometry study of the library manual (4.12 %, 1.63 % and
+       0.327 % for L = 0.5, 2 and 8 um).
    * - 12
      - ``tile pair -name ptap_strip ...`` loads the leaf as the new
        cell. Every strip placement is then circular, Magic only warns,
@@ -297,6 +298,18 @@ pending list.
      - The table names an off device to the body net.
      - The outputs table of the library manual and sign-off LVS of
        every tile.
+   * - 21
+     - A gate track offered as a shield swings 1.5 V at every edge, and
+       the reference and output nets of a 4:40 mirror cannot be images of
+       each other.
+     - moderate
+     - Shields are source or body nets only. Each matched net of a
+       ratioed primitive is routed as its own image about both centre
+       lines and compared with its own image.
+     - The checker's symmetry rule on ``mirror10`` and ``mirror9``
+       (``ref``, ``out`` and ``s`` against themselves about both centre
+       lines), and ``tests/invariants_magic.test`` invariants-magic-15, a
+       jog on ``out`` that must fail. No tile offers a shield yet.
    * - S1
      - The startup bench passes a switch that never starts. From
        discharged capacitors with a 0.4 V differential input, a latch

@@ -35,11 +35,20 @@ this grid.
    * - ``pfet_dummy_w2_l05``
      - the pfet finger without a pad, its gate strapped in li to its left
        column
+   * - ``nfet_unit_w2_l2``, ``nfet_dummy_w2_l2``
+     - long-channel unit and dummy for mirrors, L = 2 um, 2.4 um apart
+   * - ``nfet_unit_w2_l8``, ``nfet_dummy_w2_l8``
+     - long-channel unit and dummy for mirrors, L = 8 um, 8.4 um apart
    * - ``ptap_strip``
      - a 0.45 um square of p+ substrate tap with one contact, li and metal 1
        over its whole area, so that strips abut into a continuous ring
    * - ``ntap_strip``
      - the same square of n+ tap, for rings in an n-well
+
+A long-channel leaf is the L = 0.5 um leaf stretched in x, with its gate 0.2 um
+from each contact column and its poly contact and pad centred on the gate.
+Its pitch, L + 0.4 um, stays on the placement grid. The tiler reads the pitch
+and the gate centre from the leaf file.
 
 The size of a device leaf is part of its name. In W and L a leading 0 stands
 for "0." and ``p`` for a decimal point, so ``l015`` is 0.15 um and ``w2p5`` is
@@ -165,6 +174,58 @@ one value a line with its label.
      - 0.315 um
      - the psdm that Magic grows 0.125 um around the tap, plus half of psdm.1
 
+Mirror
+~~~~~~
+
+.. code-block:: tcl
+
+   tile mirror -name mirror10 -leaf nfet_unit_w2_l8 -ratio {4 40} -pattern auto
+
+A mirror is a diode-connected reference R and an output O that share the gate
+and a common source. ``-ratio`` gives the unit counts of R and O, each a
+multiple of 4. The pattern uses the letters R and O and must be its own image
+about both centre lines, because each net of a ratioed primitive is routed as
+its own image. ``-pattern auto`` tries the fewest even rows first, places a
+quarter of each device in the upper left quadrant and mirrors it into the
+others, keeps the placements in which no two devices share a drain column,
+and takes the one with the reference nearest the centre. The report says
+that the pattern was chosen by ``auto``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Net
+     - Meaning
+   * - ``ref``
+     - drain of R and the shared gate, where the reference current enters
+   * - ``out``
+     - drain of O
+   * - ``s``
+     - common source
+   * - ``vss``
+     - body net and guard ring
+
+The tracks over the rows are ``s``, ``ref`` and ``out`` from the gate side
+outward in every row, and the gate track is ``ref``. The ``ref`` and ``out``
+straps come in pairs, 0.65 um and 1.3 um to either side of the ``s`` strap on
+the centre line, so each net is its own mirror image. The tiler claims
+``ref``, ``out`` and ``s`` as self-symmetric (``lmt:self:NET``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Ratio
+     - Pattern chosen by ``auto``
+   * - 4:4
+     - ORRO over ORRO
+   * - 4:36
+     - two rows of 20 with RR on the centre
+   * - 4:40
+     - two rows of 22 with R at both ends, the only places where a single
+       reference unit shares no drain column with an output unit
+
 Array
 ~~~~~
 
@@ -248,7 +309,7 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
    * - Rule
      - Refused when
    * - ``primitive``
-     - the primitive is not ``pair``, ``ring`` or ``abut``
+     - the primitive is not ``pair``, ``mirror``, ``ring`` or ``abut``
    * - ``option``
      - an option is unknown, missing, repeated or malformed
    * - ``name``
@@ -275,6 +336,11 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
        ``AABBAABB`` has equal quadrant counts and is still refused here)
    * - ``shared-drain``
      - two units of different devices would share a drain column
+   * - ``mirror-image``
+     - a mirror pattern is not its own image about both centre lines
+   * - ``auto``
+     - ``-pattern auto`` finds no legal placement, or would have to try
+       more than 20,000
    * - ``point-image``
      - the pattern turned by 180 degrees with A and B exchanged is not the
        pattern itself, so the routing of A could not be the point image of the
@@ -407,7 +473,12 @@ when any rule fails.
        with the least unmatched area is kept. On every layer the areas and
        the lengths (half the perimeter of the union) must agree within 1 %,
        the unmatched area must be at most 1 % of the larger area, and the
-       count of each via and contact must be equal.
+       count of each via and contact must be equal. Beyond these totals, any
+       unmatched piece at least 0.01 um wide and tall fails, because it is a
+       shape without an image. Slivers of one grid step, which a centre on
+       the half grid leaves, pass. A net that is claimed as its own image
+       (``lmt:self:NET``, in a mirror) is compared with itself about each
+       centre line in turn.
 
 The ring rule shows that no gate can be reached from outside through the
 tap. It does not show that the ring is tied to the body net, that each
@@ -415,8 +486,7 @@ primitive of a block has a ring of its own, or that a gate lying wholly under
 tap is enclosed, and tap bars that meet only at a corner count as closed. In a
 block with rings of both types it would read both as one mixed ring, so it
 must be run on each primitive. The symmetry rule takes 1 % of the larger of
-two values, and a route shifted along itself by less than about 1 % of its
-length passes.
+two values.
 
 A rule that does not apply to the class is named as not applicable with its
 reason. An array of abutted tiles has none of its own, because each tile in it
@@ -658,3 +728,64 @@ at 1.71 V), with ``signoff sim signoff/tiles.toml pdiffpair --corner CORNER
 same cases as ``diffpair``. A 1 mV source in series with ``ga`` or ``gb``
 reads +1000 or -1000 uV within 1 uV, 29.9 mV reads within 1 %, and 30.1 mV
 gives no figure.
+
+Reference mirror
+----------------
+
+``mirror10`` is the 10:1 mirror of the specification, 4 reference and 40
+output units of ``nfet_unit_w2_l8`` (W = 2 um, L = 8 um). Its bench
+``bench/mirror10.sp`` feeds 10 uA into ``ref``, holds ``out`` at the voltage of
+``ref`` with a controlled source and prints ``ratio``, the output current
+over the reference current. It also prints ``gm_id`` of one unit, from a 1 %
+step of the reference with the drain's own slope taken out by a 1 mV step of
+the output drain alone. The hand checks in ``tests/bench_mirror10.test`` run
+the bench on the schematics through ``signoff sim --schematic``: 4:40 reads
+10.00 and the 4:36 tile ``mirror9`` reads 9.00, each within 0.1 %.
+
+The ratio and its mismatch depend on the unit geometry, as the reference
+slides on matching show. Three geometries of 4:40 were extracted and run with
+``signoff sim tests/cases/mirror_study.toml BENCH --corner CORNER`` at the
+five corners and with ``--samples 40`` at tt. The estimate is
+``kit::mirror_ratio_sigma``, gm/Id of one unit times its kit-scaled threshold
+sigma times sqrt(1/4 + 1/40), with gm/Id from the bench at tt on the
+schematic. The kit draws no current-factor mismatch for ``nfet_01v8``, so the
+threshold term is the whole estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 16 16 16
+
+   * - Unit L
+     - Area (um2)
+     - Ratio at five corners
+     - Sigma, 40 samples
+     - Estimate
+     - gm/Id (1/V)
+   * - 0.5 um (``mirror10_l05``)
+     - 191.8
+     - 10.003 to 10.005
+     - 4.12 %
+     - 4.08 %
+     - 18.1
+   * - 2 um (``mirror10_l2``)
+     - 479.0
+     - 10.007 to 10.011
+     - 1.63 %
+     - 1.27 %
+     - 12.8
+   * - 8 um (``mirror10``)
+     - 1628.2
+     - 10.013 to 10.020
+     - 0.327 %
+     - 0.309 %
+     - 6.45
+
+``mirror10`` uses the 8 um unit, because only it meets the stretch row
+``mirror10_ratio_sigma`` (0.5 %). The longer channel lowers the threshold
+sigma by sqrt(W L) and gm/Id with it, at 8.5 times the area of the shortest
+unit. The tile is 204.03 um by 7.98 um, because 44 units fit even rows and
+columns only as two rows of 22. The 2 um sample sigma lies 28 % over its
+estimate, more than the 11 % spread of a 40-sample sigma. 200 samples of its
+schematic read 1.26 %, so the 40 seeds of the extracted run fall high.
+The ratio of ``mirror10`` in ``signoff run signoff/tiles.toml`` reads 10.013
+to 10.020 at the five corners against the specification's 9.9 to 10.1.
