@@ -2,22 +2,14 @@
 # A leaf is judged by sign-off only inside a cell that the configuration lists,
 # so every leaf must be placed in one of them or stand on the pending list.
 
-proc read_file {path what} {
-    if {![file isfile $path]} {
-        error "$what $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] layout_text.tcl]
 
 # cell names of [library] cells and of every [[cell]] table
 proc listed_cells {config} {
     set cells {}
     set table ""
     set number 0
-    foreach line [split [read_file $config configuration] \n] {
+    foreach line [split [::invariants::read_text $config configuration] \n] {
         incr number
         set line [string trim $line]
         if {[regexp {^\[\[?([^]]+)\]\]?$} $line -> table]} {
@@ -50,7 +42,7 @@ proc used_cells {cell folders {seen {}}} {
             break
         }
     }
-    set text [read_file $path "layout of $cell"]
+    set text [::invariants::read_text $path "layout of $cell"]
     if {![string match "magic\n*" $text]} {
         error "$path is not a Magic layout"
     }
@@ -65,7 +57,7 @@ proc used_cells {cell folders {seen {}}} {
 
 proc pending_leaves {pending} {
     set rows {}
-    foreach line [split [read_file $pending "pending list"] \n] {
+    foreach line [split [::invariants::read_text $pending "pending list"] \n] {
         if {[regexp {^library:leaf:(\S+)\s+\S} $line -> leaf]} {
             lappend rows $leaf
         }
