@@ -63,7 +63,7 @@ test tiler-build-6 {an off-centre pattern is refused inside magic, and nothing i
 
 test tiler-build-7 {an unknown primitive is refused, and nothing is written} -body {
     build unknown
-} -result {1 {tile spiral: primitive: unknown primitive, expected pair, mirror, ring or abut} {}}
+} -result {1 {tile spiral: primitive: unknown primitive, expected pair, mirror, caparray, ring or abut} {}}
 
 test tiler-build-8 {the built netlist repeats every unit and writes no m=} -body {
     set channel [open build/tiles/diffpair.spice]

@@ -5,6 +5,7 @@ set ::tiler::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::tiler::root tiler pattern.tcl]
 source [file join $::tiler::root tiler draw.tcl]
 source [file join $::tiler::root tiler abut.tcl]
+source [file join $::tiler::root tiler caparray.tcl]
 
 namespace eval ::tiler {
     variable outdir build/tiles
@@ -15,8 +16,9 @@ proc tile {primitive args} {
         pair - mirror { ::tiler::tile_array $primitive {*}$args }
         ring { ::tiler::tile_ring {*}$args }
         abut { ::tiler::tile_abut {*}$args }
+        caparray { ::tiler::tile_caparray {*}$args }
         default {
-            error "tile $primitive: primitive: unknown primitive, expected pair, mirror, ring or abut"
+            error "tile $primitive: primitive: unknown primitive, expected pair, mirror, caparray, ring or abut"
         }
     }
 }
