@@ -11,6 +11,7 @@ namespace eval ::invariants {
     variable applies {
         pair {dummies centroid ring symmetry}
         mirror {dummies centroid ring symmetry}
+        caparray {dummies centroid ring symmetry}
     }
     variable not_applicable {
         abut "an array of abutted tiles, each of which is checked as its own tile"
@@ -109,12 +110,23 @@ proc ::invariants::check_cell {flat extraction nets} {
     if {[llength $devices] == 0} {
         error "the cell holds no device"
     }
+    set capacitors {}
+    foreach device $devices {
+        if {[dict get $device kind] eq "cap"} {
+            lappend capacitors $device
+        }
+    }
+    if {$class eq "caparray" && [llength $capacitors] == 0} {
+        error "the cell holds no capacitor"
+    }
     foreach rule [dict get $applies $class] {
-        switch -- $rule {
-            dummies { lassign [dummy_rule $devices $layers] verdict text }
-            centroid { lassign [centroid_rule $devices] verdict text }
-            ring { lassign [ring_rule $layers $devices] verdict text }
-            symmetry { lassign [symmetry_rule $nets $devices $claims] verdict text }
+        switch -glob -- $class/$rule {
+            caparray/dummies { lassign [cap_dummy_rule $capacitors] verdict text }
+            caparray/centroid { lassign [cap_centroid_rule $capacitors $claims] verdict text }
+            */dummies { lassign [dummy_rule $devices $layers] verdict text }
+            */centroid { lassign [centroid_rule $devices] verdict text }
+            */ring { lassign [ring_rule $layers $devices] verdict text }
+            */symmetry { lassign [symmetry_rule $nets $devices $claims] verdict text }
         }
         dict set verdicts $rule $verdict
         lappend lines "" "rule $rule: $verdict" {*}$text

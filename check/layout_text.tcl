@@ -76,7 +76,8 @@ proc ::invariants::read_mag {path {flat 1}} {
 }
 
 # devices of a flat extraction: {name model x y gate body terms} with terms the
-# diffusion nets in file order; x y is the reference corner that magic writes
+# diffusion nets in file order, or {name model x y plates} for a capacitor;
+# x y is the reference corner that magic writes
 proc ::invariants::read_ext {path} {
     set lines [split [read_text $path extraction] \n]
     if {![string match "timestamp *" [lindex $lines 0]]} {
@@ -89,6 +90,10 @@ proc ::invariants::read_ext {path} {
         if {![string match "device *" $line]} {
             continue
         }
+        if {[string match "device csubckt *" $line]} {
+            lappend devices [read_capacitor $line d$number "$path line $number"]
+            continue
+        }
         if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ (?:\S+=\S+ )*"([^"]+)" "([^"]+)" \S+ \S+ (.*)$} \
                 $line -> model x y body gate rest]} {
             error "$path line $number: cannot read the device \"$line\""
@@ -97,9 +102,21 @@ proc ::invariants::read_ext {path} {
         if {[llength $terms] != 2} {
             error "$path line $number: a device with [llength $terms] diffusion terminals"
         }
-        lappend devices [dict create name d$number model $model x $x y $y gate $gate body $body terms $terms]
+        lappend devices [dict create name d$number model $model x $x y $y gate $gate body $body terms $terms kind fet]
     }
     return $devices
+}
+
+# the substrate comes first, then the top plate and the bottom plate
+proc ::invariants::read_capacitor {line name where} {
+    if {![regexp {^device csubckt (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ (?:\S+=\S+ )*"[^"]+" (.*)$} \
+            $line -> model x y rest]} {
+        error "$where: cannot read the capacitor \"$line\""
+    }
+    if {![regexp {^"([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+$} $rest -> top bottom]} {
+        error "$where: a capacitor needs two plate nets, the line names [regexp -all {"[^"]+"} $rest]"
+    }
+    dict create name $name model $model x $x y $y plates [list $top $bottom] kind cap
 }
 
 # rectangles that touch or overlap, merged into the bounding boxes of their groups
@@ -127,28 +144,42 @@ proc ::invariants::merge_touching {rects} {
     return $groups
 }
 
-# the gate shape that holds each device's reference corner
+# the gate shape that holds each device's reference corner, or for a capacitor the
+# plate, which magic stores as mimcap around its mimcapcontact
 proc ::invariants::place_devices {devices layers} {
-    set gates {}
+    set shapes {fet {} cap {}}
     foreach layer {nmos pmos} type {nfet pfet} {
         if {[dict exists $layers $layer]} {
             foreach rect [merge_touching [dict get $layers $layer]] {
-                lappend gates [list $type $rect]
+                dict lappend shapes fet [list $type $rect]
             }
+        }
+    }
+    set plates {}
+    foreach layer {mimcap mimcapcontact} {
+        if {[dict exists $layers $layer]} {
+            lappend plates {*}[dict get $layers $layer]
+        }
+    }
+    if {[llength $plates]} {
+        foreach rect [merge_touching $plates] {
+            dict lappend shapes cap [list mim $rect]
         }
     }
     set placed {}
     foreach device $devices {
+        set kind [dict get $device kind]
         set hits {}
-        foreach gate $gates {
-            lassign [lindex $gate 1] x1 y1 x2 y2
+        foreach shape [dict get $shapes $kind] {
+            lassign [lindex $shape 1] x1 y1 x2 y2
             if {[dict get $device x] >= $x1 && [dict get $device x] < $x2 &&
                     [dict get $device y] >= $y1 && [dict get $device y] < $y2} {
-                lappend hits $gate
+                lappend hits $shape
             }
         }
         if {[llength $hits] != 1} {
-            error "device [dict get $device model] at [dict get $device x] [dict get $device y] lies in [llength $hits] gate shapes, not one"
+            set what [dict get {fet gate cap capacitor} $kind]
+            error "device [dict get $device model] at [dict get $device x] [dict get $device y] lies in [llength $hits] $what shapes, not one"
         }
         lassign [lindex $hits 0] type rect
         lappend placed [dict merge $device [dict create type $type rect $rect]]

@@ -7,6 +7,7 @@ namespace eval ::invariants {
     variable ring_table {
         nfet p
         pfet n
+        mim p
     }
 
     # tap layers of each ring type

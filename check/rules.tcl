@@ -226,3 +226,229 @@ proc ::invariants::centroid_rule {devices} {
     }
     list [expr {$faults ? "fail" : "pass"}] $lines
 }
+
+# capacitor arrays
+
+# centre of a device's shape, doubled so that it stays an integer
+proc ::invariants::doubled_centre {device} {
+    lassign [dict get $device rect] x1 y1 x2 y2
+    list [expr {$x1 + $x2}] [expr {$y1 + $y2}]
+}
+
+proc ::invariants::claimed_units {devices} {
+    set units {}
+    foreach device $devices {
+        if {[dict get $device role] eq "unit"} {
+            lappend units $device
+        }
+    }
+    if {[llength $units] == 0} {
+        error "no claimed unit lies on a capacitor"
+    }
+    return $units
+}
+
+# first doubled centre, count and doubled pitch of the unit centres along one axis
+proc ::invariants::unit_pitch {centres lines} {
+    set values [lsort -integer -unique $centres]
+    if {[llength $values] < 2} {
+        error "the units stand in one of the array's $lines, so the array has no pitch"
+    }
+    set steps [lsort -integer -unique [lmap low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        expr {$high - $low}
+    }]]
+    if {[llength $steps] != 1} {
+        set text [join [lmap step $steps {format %.3f [expr {$step / 400.0}]}] {, }]
+        error "the unit $lines are not on one pitch (steps of $text um)"
+    }
+    list [lindex $values 0] [llength $values] [lindex $steps 0]
+}
+
+# D for a dummy, the claimed letter of a unit, ? for an unclaimed unit, - for an
+# empty position and * for a crowded one
+proc ::invariants::position_letter {found} {
+    switch [llength $found] {
+        0 { return - }
+        1 { }
+        default { return * }
+    }
+    set device [lindex $found 0]
+    lassign [dict get $device plates] top bottom
+    if {$top eq $bottom} {
+        return D
+    }
+    if {[dict get $device role] eq "unit"} {
+        return [dict get $device letter]
+    }
+    return ?
+}
+
+proc ::invariants::outer_fault {found} {
+    if {[llength $found] == 0} {
+        return "no dummy"
+    }
+    if {[llength $found] > 1} {
+        return "[llength $found] capacitors, not one dummy"
+    }
+    lassign [dict get [lindex $found 0] plates] top bottom
+    if {$top ne $bottom} {
+        return "a capacitor with plates on $top and $bottom, not a dummy"
+    }
+    return ""
+}
+
+# Positions are counted on the unit pitch from the lowest and leftmost unit, so
+# column -1 and row -1 are the ring. A strip dummy is narrower than a unit, and its
+# plate centre still falls inside its ring position.
+proc ::invariants::cap_dummy_rule {devices} {
+    set units [claimed_units $devices]
+    lassign [unit_pitch [lmap unit $units {lindex [doubled_centre $unit] 0}] columns] x0 columns pitch_x
+    lassign [unit_pitch [lmap unit $units {lindex [doubled_centre $unit] 1}] rows] y0 rows pitch_y
+
+    set slots {}
+    foreach device $devices {
+        lassign [doubled_centre $device] x y
+        set column [expr {($x - $x0 + $pitch_x / 2) / $pitch_x}]
+        set row [expr {($y - $y0 + $pitch_y / 2) / $pitch_y}]
+        dict lappend slots "$column $row" $device
+    }
+
+    # rows top first, columns left first, then the corners
+    set checks {}
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        set positions {}
+        for {set column -1} {$column <= $columns} {incr column} {
+            lappend positions [list $column $row]
+        }
+        set y [format %.3f [expr {($y0 + $row * $pitch_y) / 400.0}]]
+        lappend checks "row at y $y" $positions [list "left end" [lindex $positions 0] "right end" [lindex $positions end]]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        set positions {}
+        for {set row $rows} {$row >= -1} {incr row -1} {
+            lappend positions [list $column $row]
+        }
+        set x [format %.3f [expr {($x0 + $column * $pitch_x) / 400.0}]]
+        lappend checks "column at x $x" $positions [list "top end" [lindex $positions 0] "bottom end" [lindex $positions end]]
+    }
+    set corners [list "upper left" [list -1 $rows] "upper right" [list $columns $rows] \
+        "lower left" {-1 -1} "lower right" [list $columns -1]]
+    lappend checks corners [dict values $corners] $corners
+
+    set lines {}
+    set faults 0
+    foreach {title positions ends} $checks {
+        set letters [join [lmap position $positions {
+            position_letter [expr {[dict exists $slots $position] ? [dict get $slots $position] : {}}]
+        }] ""]
+        set problems {}
+        set nets {}
+        foreach {end position} $ends {
+            set found [expr {[dict exists $slots $position] ? [dict get $slots $position] : {}}]
+            set fault [outer_fault $found]
+            if {$fault ne ""} {
+                lappend problems "$end: $fault"
+            } else {
+                lappend nets [lindex [dict get [lindex $found 0] plates] 0]
+            }
+        }
+        if {[llength $problems]} {
+            incr faults
+            lappend lines "  $title, $letters: FAIL, [join $problems {; }]"
+        } else {
+            lappend lines "  $title, $letters: pass, dummies on [join [lsort -unique $nets] {, }]"
+        }
+    }
+    list [expr {$faults ? "fail" : "pass"}] $lines
+}
+
+# the two groups that the match claims name, the first net of every claim and the second
+proc ::invariants::claimed_groups {claims} {
+    if {![dict exists $claims match]} {
+        error "the cell claims no matched nets, so its groups are unknown"
+    }
+    set first {}
+    set second {}
+    foreach claim [dict get $claims match] {
+        lassign [split [lindex $claim 0] :] one other
+        lappend first $one
+        lappend second $other
+    }
+    set groups [list [lsort $first] [lsort $second]]
+    set nets [concat {*}$groups]
+    if {[llength $first] != 2 || [llength [lsort -unique $nets]] != 4} {
+        error "the match claims name the groups {[join [lindex $groups 0] {, }]} and {[join [lindex $groups 1] {, }]}, not two pairs of plate nets"
+    }
+    return $groups
+}
+
+# units classed by the unordered pair of their extracted plate nets; the claimed
+# letters only show which group each is meant to be
+proc ::invariants::cap_centroid_rule {devices claims} {
+    set groups [claimed_groups $claims]
+    set units [claimed_units $devices]
+    set xs {}
+    set ys {}
+    foreach unit $units {
+        lassign [dict get $unit rect] x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set cx [expr {[tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]}]
+    set cy [expr {[tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]}]
+
+    set tallies [lrepeat 2 {q1 0 q2 0 q3 0 q4 0 dx 0 dy 0 count 0 letters {}}]
+    set unclassified {}
+    foreach unit $units {
+        lassign [doubled_centre $unit] x y
+        set unit_dx [expr {$x - $cx}]
+        set unit_dy [expr {$y - $cy}]
+        lassign [dict get $unit rect] x1 y1
+        if {$unit_dx == 0 || $unit_dy == 0} {
+            error "the unit at [um $x1] [um $y1] lies on a centre line, so the array does not split into quadrants"
+        }
+        set plates [dict get $unit plates]
+        set index [lsearch -exact $groups [lsort $plates]]
+        if {$index < 0} {
+            lappend unclassified "  unit [dict get $unit letter] at [um $x1] [um $y1]: plates on [join $plates { and }] match neither group, unclassified"
+            continue
+        }
+        set quadrant [expr {$unit_dx > 0 ? ($unit_dy > 0 ? "q1" : "q4") : ($unit_dy > 0 ? "q2" : "q3")}]
+        set tally [lindex $tallies $index]
+        dict with tally {
+            incr $quadrant
+            incr dx $unit_dx
+            incr dy $unit_dy
+            incr count
+            lappend letters [dict get $unit letter]
+        }
+        lset tallies $index $tally
+    }
+
+    set lines [list [format "  %-16s %-7s %3s %3s %3s %3s %9s %9s" plates claimed q1 q2 q3 q4 dx_um dy_um]]
+    set faults 0
+    set claimed [lmap tally $tallies {lsort -unique [dict get $tally letters]}]
+    foreach group $groups tally $tallies named $claimed other [lreverse $claimed] {
+        dict with tally {}
+        if {$count == 0} {
+            incr faults
+            lappend lines [format "  %-16s no claimed unit  FAIL" [join $group ,]]
+            continue
+        }
+        set offset_x [expr {$dx / (2.0 * $count * 200)}]
+        set offset_y [expr {$dy / (2.0 * $count * 200)}]
+        set equal [expr {$q1 == $q2 && $q2 == $q3 && $q3 == $q4}]
+        set distinct [expr {[llength $named] == 1 && [lindex $named 0] ni $other}]
+        set verdict [expr {$equal && $dx == 0 && $dy == 0 && $distinct ? "pass" : "FAIL"}]
+        if {$verdict ne "pass"} {
+            incr faults
+        }
+        lappend lines [format "  %-16s %-7s %3d %3d %3d %3d %9.3f %9.3f  %s" [join $group ,] \
+            [join $named ,] $q1 $q2 $q3 $q4 $offset_x $offset_y $verdict]
+    }
+    if {[llength $unclassified]} {
+        incr faults
+        lappend lines {*}$unclassified
+    }
+    list [expr {$faults ? "fail" : "pass"}] $lines
+}

@@ -2,7 +2,7 @@
 
 namespace eval ::invariants {
     # cut layers, judged by their count of separate pieces
-    variable cut_layers {ndiffc pdiffc psubdiffcont nsubdiffcont polycont viali via1 via2 via3 via4}
+    variable cut_layers {ndiffc pdiffc psubdiffcont nsubdiffcont polycont viali via1 via2 via3 via4 mimcapcontact}
 
     variable transform_names {point mirror_x mirror_y}
 
