@@ -10,7 +10,7 @@ VIEWS := .mag .gds .lef .spice .rules.txt
 CIRCULAR = grep -i -B1 -A1 circular "$(1)"; test $$? -eq 1
 DROP = rm -f $(addprefix build/tiles/$*,$(VIEWS))
 
-.PHONY: all test invariants signoff views pictures clean circular
+.PHONY: all test invariants signoff views pictures clean circular caparray-study
 
 all: $(BUILT)
 
@@ -42,6 +42,7 @@ test: all invariants
 	python3 -m pytest -q -p no:cacheprovider tests
 	tclsh check/leaves_placed.tcl signoff/tiles.toml leaf build/tiles signoff/pending
 	status=0; for tile in $(TILES); do python3 check/boundary.py build/tiles/$$tile.gds build/tiles/$$tile.lef || status=1; done; exit $$status
+	mkdir -p build/log; status=0; for tile in $(TILES); do $(MAGIC) check/capm10.tcl build/tiles/$$tile.mag > build/log/capm10_$$tile.log 2>&1 || status=1; echo "$$tile: `tail -1 build/log/capm10_$$tile.log`"; done; exit $$status
 
 signoff: all
 	signoff run signoff/tiles.toml
@@ -53,6 +54,10 @@ views: all
 	  cp build/tiles/$$tile.spice netlist/; \
 	  cp build/tiles/$$tile.rules.txt reports/; \
 	done
+
+# the size table of the capacitor arrays in the manual
+caparray-study: all
+	tclsh bench/caparray_study.tcl
 
 # layout pictures for the manual
 pictures: all

@@ -119,3 +119,66 @@ proc ::kit::mirror_ratio_sigma {device w l reference output gm_id {global ""} {f
     }
     expr {$gm_id * [unit_vth_sigma $device $w $l $global $fet] * sqrt(1.0 / $reference + 1.0 / $output)}
 }
+
+# a value that a model file gives once, as "+ name = value" or ".param name = expression",
+# evaluated with the tt library's switches: no process draw, corner factor 1
+proc ::kit::parameter_value {name path} {
+    set hits [regexp -all -inline -line "^(?:\\.param|\\+)\\s*$name\\s*=\\s*(\[^;\]*)" [read_model $path]]
+    if {[llength $hits] != 2} {
+        error "$path defines $name [expr {[llength $hits] / 2}] times, not once"
+    }
+    set text [string map {\{ ( \} )} [string trim [lindex $hits 1]]]
+    regsub -all {\mA?GAUSS\([^()]*\)} $text 0 text
+    foreach {parameter value} {corner_factor 1 process_mc_factor 1 MC_PR_SWITCH 0} {
+        regsub -all "\\m$parameter\\M" $text $value text
+    }
+    if {![regexp {^[-+*/(). 0-9eE]+$} $text]} {
+        error "cannot evaluate $name in $path: $text"
+    }
+    expr $text
+}
+
+# relative sigma in percent of the capacitance ratio of two groups of units equal w by l um
+# cap_mim_m3_1 units each, from the mismatch draw in the unit's carea
+proc ::kit::mim_ratio_sigma {w l units {capacitors ""} {global ""} {parameters ""}} {
+    foreach {name size} [list width $w length $l] {
+        if {![string is double -strict $size] || $size <= 0} {
+            error "the $name must be a positive number of um, not \"$size\""
+        }
+    }
+    if {![string is entier -strict $units] || $units <= 0} {
+        error "the unit count must be a positive integer, not \"$units\""
+    }
+    if {$capacitors eq ""} { set capacitors [model_file models_capacitors.spice] }
+    if {$global eq ""} { set global [model_file models_global.spice] }
+    if {$parameters eq ""} { set parameters [model_file parameters_cap_nom.spice] }
+
+    set device sky130_fd_pr__cap_mim_m3_1
+    set expressions [subckt_parameters $device $capacitors]
+    foreach name {wc lc carea} {
+        if {![dict exists $expressions $name]} {
+            error "$capacitors gives $device no $name expression"
+        }
+    }
+    set text [dict get $expressions carea]
+    if {![string match "*AGAUSS(0,1.0,1)*sw_mm_cmim*" $text]} {
+        error "$capacitors gives $device no mismatch draw in carea"
+    }
+    regsub -all {\mwc\M} $text ([dict get $expressions wc]) text
+    regsub -all {\mlc\M} $text ([dict get $expressions lc]) text
+
+    # the area coefficient cancels in the relative sigma, so it is set to 1
+    set values [list sw_mm_cmim [parameter_value sw_mm_cmim $global] \
+        sw_cap_mim_dw [parameter_value sw_cap_mim_dw $parameters] sw_cap_mim_ca 1.0 \
+        mismatch_factor 1 MC_MM_SWITCH 1 mult 1 w "double($w)" l "double($l)"]
+    foreach {parameter value} $values {
+        regsub -all "\\m$parameter\\M" $text $value text
+    }
+    set left [regsub -all {double|sqrt} [string map {AGAUSS(0,1.0,1) 0} $text] ""]
+    if {![regexp {^[-+*/(). 0-9eE]+$} $left]} {
+        error "cannot evaluate carea of $device: $text"
+    }
+    set drawn [expr [string map {AGAUSS(0,1.0,1) 1.0} $text]]
+    set nominal [expr [string map {AGAUSS(0,1.0,1) 0.0} $text]]
+    expr {100.0 * ($drawn / $nominal - 1.0) * sqrt(2.0 / $units)}
+}

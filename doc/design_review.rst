@@ -180,7 +180,12 @@ pending list.
      - The area table is revised. The study weighs a smaller ``CB``,
        which also lowers the floating-domain stress.
      - ``spec:area`` in the sign-off of ``bootswitch``. Pending:
-       bootswitch:spec:area, release1:study:topology.
+       bootswitch:spec:area, release1:study:topology. For the array
+       alone, the size table of the library manual (``tclsh
+       bench/caparray_study.tcl``): two groups of 8 units of 6 um take
+       2249 um2 with full dummies and 1487 um2 with strips, 16 units
+       a group 3699 and 2676 um2. capm.11 sets the unit pitch at 7.5 by
+       7.8 um, against the 6.84 um that the plan assumed.
    * - 11
      - Units of W = 2 um, L = 0.15 um give the 10:1 mirror a ratio sigma
        of about 13 %, against 0.5 % in the stretch row. Units of L = 8 um
@@ -290,6 +295,21 @@ pending list.
        side by side and stacked, of ``abut_pn``, a p ring tile beside an
        n ring tile, and of ``abut_nn``, two n-well tiles whose wells stay
        two nets (``vdd_0`` and ``vdd_1``, 1.27 um apart).
+   * - 18
+     - A boost array drawn over the floating-domain tiles puts plates
+       across n-well, diffusion, tap, poly, li and metal 1, which capm.10
+       forbids. Neither deck that sign-off runs holds that rule.
+     - serious
+     - No device tile is placed under a capacitor, only metal 2 passes
+       under a plate, and the project checks capm.10 itself on every
+       built cell. The study settles on a smaller ``CB``.
+     - ``check/capm10.tcl``, run by ``make test`` on every built tile,
+       with its cases in ``tests/capm10.test``: a plate across poly, one
+       over metal 1 and one over n-well fail, metal 2 alone passes, a
+       shape on the plate's edge passes and one internal unit into it
+       fails, poly in a subcell under the parent's plate fails, and a
+       missing or garbled input fails. Pending for the block:
+       bootswitch:spec:area.
    * - 19
      - The outputs table of the plan still said "dummies shorted". A
        generator that followed it would write dummies that netgen drops,

@@ -44,6 +44,17 @@ this grid.
        over its whole area, so that strips abut into a continuous ring
    * - ``ntap_strip``
      - the same square of n+ tap, for rings in an n-well
+   * - ``mim_unit_6``, ``mim_unit_4``
+     - one ``cap_mim_m3_1`` plate of 6 by 6 um (4 by 4 um) with a via array
+       to a metal 4 pad of the plate's size, its metal 3 bottom plate 0.14 um
+       larger on every side, and a tab below it with a via2 to a metal 2 pad
+   * - ``mim_dummy_6``, ``mim_dummy_4``
+     - the unit with a via3 beside the via2 in a wider tab, which joins the
+       top plate to the bottom plate
+   * - ``mim_dummy_6_col``, ``mim_dummy_6_row``, ``mim_dummy_6_corner``
+       (and the same for 4)
+     - dummy strips 2 um wide at the unit's spacing, for the sides, the ends
+       and the corners of a capacitor array
 
 A long-channel leaf is the L = 0.5 um leaf stretched in x, with its gate 0.2 um
 from each contact column and its poly contact and pad centred on the gate.
@@ -55,6 +66,15 @@ for "0." and ``p`` for a decimal point, so ``l015`` is 0.15 um and ``w2p5`` is
 2.5 um. The abutment box of a device leaf (its ``FIXED_BBOX``) runs from the
 centre of one contact column to the centre of the other, 0.9 um, so
 neighbouring units share a column whose shapes coincide exactly.
+
+A capacitor leaf is spaced by two rules rather than by capm.2a (0.84 um
+between plates). A plate must keep 1.34 um from metal 3 that is not its own
+bottom plate (capm.11), and a via2 must keep 0.1 um from a plate (capm.8), so
+the bottom plate's tab reaches 0.405 um below the plate. The plates of
+neighbouring units are therefore 1.5 um apart across a row (1.55 um for the
+4 um unit) and 1.8 um (1.85 um) between rows, and the 6 um unit takes 7.5 by
+7.8 um. The plate is centred in the leaf's box, so a unit turned by 180
+degrees fills the same place.
 
 A dummy shares the end column of its row with the last unit and is held off.
 Its gate and its outer column are tied to the body net of its well, ``vss``
@@ -80,6 +100,7 @@ each file in Magic through ``tiler/build.tcl``.
 .. code-block:: tcl
 
    tile pair -name diffpair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB}
+   tile caparray -name caparray -leaf mim_unit_6 -groups {A 8 B 8} -dummyring 1
    tile ring -name NAME -type p -cell CELL
    tile abut -name NAME -cell CELLS -columns C -rows R
 
@@ -270,6 +291,44 @@ not a multiple of the 0.15 um placement grid, so the leaves of the later
 instances of an array lie off that grid. They stay on the 5 nm manufacturing
 grid.
 
+Capacitor array
+~~~~~~~~~~~~~~~
+
+``tile caparray`` places two groups of equal unit counts, a multiple of 4,
+as point images of each other. The pattern is rows of ABBA and BAAB in turn,
+four units wide or a multiple of that, in the squarest array that gives each
+quadrant whole units (4 by 4 for 8 units a group, 8 columns by 4 rows for 16,
+8 by 8 for 32). ``-pattern`` may give another, which must meet the same
+rules as a pair's: even rows and columns, a quarter of each group in every
+quadrant, both centroids on the centre, and the image of the pattern turned
+by 180 degrees with the letters exchanged equal to itself. ``-dummyring 1``
+is required, because every array needs its ring of dummies, and a ring of
+more than one unit is not drawn. ``-dummies strip`` rings the array with the
+2 um strips instead of full dummies. Group A's plates are the ports ``a_top``
+and ``a_bot`` and group B's ``b_top`` and ``b_bot``, and the dummies and the
+ring are on ``vss``.
+
+Units of group B and the dummies of the upper row and right column are turned
+by 180 degrees, and a strip in the lower right or upper left corner is
+flipped, so the whole array except its ring is its own point image and every
+dummy's tab faces the ring. Each gap between rows holds four tracks. The top
+plates of group A below the gap rise in metal 4 to its lower track, and those
+of group B above it fall to its upper track. The bottom plates of group A
+above the gap fall in metal 2 to its upper track, and those of group B below
+it rise to its lower one. No two tracks of one layer cross. The metal 4
+tracks keep 0.4 um from the pads, as met4.5b asks beside metal wider than
+3 um. Group A's tracks end in a metal 4 and a metal 2 collector in the gap
+left of the array, which run up over the ring to the top of the boundary,
+where its ports are. Group B's collectors are their images on the right and
+reach the bottom. Each dummy's metal 2 pad runs straight to the ring and
+lands on its metal 1 by a via1. Only metal 2 passes under a plate.
+
+The netlist lists every unit as its own ``cap_mim_m3_1``, top plate first,
+and every dummy as one from ``vss`` to ``vss`` with its own plate size. The
+report gives the pattern inside its ring of dummies, the dummy leaves used,
+the centroid and quadrant counts of each group, and the length of each net's
+routing on each layer.
+
 Ring and boundary
 ~~~~~~~~~~~~~~~~~
 
@@ -409,9 +468,11 @@ which rules apply and which nets are meant to match.
    * - Label
      - Claim
    * - ``lmt:class:pair``
-     - primitive class, at the array centre
+     - primitive class, at the array centre (``pair``, ``mirror``,
+       ``caparray``)
    * - ``lmt:unit:A``
-     - device letter, at the gate centre of each unit
+     - device letter, at the gate centre of each unit (the plate centre of a
+       capacitor unit)
    * - ``lmt:dummy``
      - an added dummy, at its gate centre
    * - ``lmt:match:da:db``
@@ -502,13 +563,51 @@ matched pair the transform with the unmatched areas of the others, then the
 area, length, unmatched area and via count of each layer, and the worst
 layer. Its last line is the verdict.
 
+On a capacitor array the units are the extracted ``cap_mim_m3_1`` devices,
+each placed at the centre of its merged plate and classed by its top and
+bottom plate nets. The groups come from the match claims, the first net of
+each claim forming one group and the second the other, and each group's
+letter claims must agree with its units. A unit whose plates fit neither
+group fails the centroid rule as unclassified. The dummies rule counts
+positions on the unit pitch one outside the claimed units, so a strip dummy
+belongs to the position that holds the centre of its plate. Every such
+position must hold exactly one capacitor with both plates on one net, and no
+unit may stand in the ring. The centroid rule splits the array at the centre
+of the units' plates, and the ring rule floods to the capacitors as it does
+to gates, where a capacitor needs a p ring. The symmetry rule counts the
+``mimcapcontact`` areas like vias. A caparray claim on a cell without a
+capacitor fails.
+
 Two faults of the specification are planted in every sign-off run. In
 ``removed_dummy`` the script ``tests/faults/remove_dummy.tcl`` deletes the
 right dummy of the upper row from the built ``diffpair``, and in
 ``broken_guard_ring`` the script ``tests/faults/break_ring.tcl`` deletes one
 ring strip halfway up its left side, a gap of 0.45 um. Signoff then runs the
 checker on the damaged copy and expects ``rule dummies: fail`` and
-``rule ring: fail``.
+``rule ring: fail``. Two more are planted in the reference capacitor array.
+``tests/faults/caparray_missing_dummy.tcl`` deletes one dummy of the ring, and
+the checker must say ``rule dummies: fail``.
+``tests/faults/caparray_unequal_quadrants.tcl`` exchanges an A unit with the B
+unit below it across the horizontal centre line, each with its stubs and its
+unit claim, so both groups keep 8 units but the quadrants hold 2, 1, 3, 2 and
+2, 3, 1, 2, and the checker must say ``rule centroid: fail``.
+
+Capacitor rule capm.10
+----------------------
+
+The kit forbids a MIM plate across n-well, diffusion, tap, poly, li or metal 1
+(capm.10), and neither the KLayout deck nor Magic's rules that sign-off runs
+hold that rule. ``check/capm10.tcl`` runs in Magic on a built cell, flattens
+it and compares every rectangle of ``mimcap`` and ``mimcapcontact`` with every
+rectangle of a type that holds one of those layers. A shared edge is allowed
+and any overlap of area fails. Its table of Magic types was taken from the
+``types``, ``contact`` and ``aliases`` sections of the sky130A Magic
+technology file, so a contact or a transistor counts for each layer it holds
+(``viali`` for li and metal 1, ``nmos`` for diffusion and poly). A type that is
+in neither that table nor its list of harmless types fails the check, so that
+a new type cannot pass unread. The check also fails on a missing, garbled or
+non-Magic file and on a subcell that Magic cannot find, and it says so when a
+cell holds no capacitor. ``make test`` runs it on every built tile.
 
 Reference pair
 --------------
@@ -789,3 +888,227 @@ estimate, more than the 11 % spread of a 40-sample sigma. 200 samples of its
 schematic read 1.26 %, so the 40 seeds of the extracted run fall high.
 The ratio of ``mirror10`` in ``signoff run signoff/tiles.toml`` reads 10.013
 to 10.020 at the five corners against the specification's 9.9 to 10.1.
+
+Reference capacitor array
+-------------------------
+
+``caparray`` holds two groups of 8 units of ``mim_unit_6`` in the pattern
+ABBA, BAAB, ABBA, BAAB inside a ring of 20 full dummies. It is 46.53 by 48.33
+um (2248.8 um2). Its bench ``bench/caparray.sp`` drives each of the four
+plate nets in turn with 1 V at 1 MHz while every other net, ``vss``
+included, is held by its own 0 V source, and reads the capacitance matrix
+from the currents. The top plates sit at ``vdd``, as a charged boost
+capacitor's do, which moves no figure of the linear kit model and wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - ``ca_ff``, ``cb_ff``
+     - total capacitance at ``a_top`` (``b_top``) with every other net held,
+       the group's capacitance with its wiring
+   * - ``ratio_pct``
+     - 100 (``cb_ff`` / ``ca_ff`` - 1)
+   * - ``ratio_error_pct``
+     - its magnitude, the figure of the row ``caparray_ratio``
+   * - ``ca_plate_ff``, ``cb_plate_ff``
+     - coupling of a group's top plate to its own bottom plate
+   * - ``a_sub_ff``, ``b_sub_ff``
+     - coupling of a group's two nets to ``vss``
+   * - ``ab_ff``
+     - coupling of any net of group A to any net of group B
+
+The hand checks in ``tests/bench_caparray.test`` run the bench through
+``signoff sim --schematic`` on stand-ins of the subcircuit. Plain capacitors
+of 1.000 and 1.010 pF read a ratio error of 1.000 %, and exchanged 0.990 %.
+A stand-in with wiring capacitors of unequal values reads every sum as
+written by hand, and exchanged groups exchange them. Sixteen kit units a
+group read 1210.32 fF, 16 times 2 fF/um2 times 6.15 um squared, because the
+kit widens the plate by 0.15 um.
+
+In ``signoff run signoff/tiles.toml`` the extracted array reads a ratio error
+of 1.6e-9 % at tt, 1.8e-9 % at ss_cold and ss_hot and 1.4e-9 % at ff_cold
+and ff_hot, against 0.1 %. Both groups, their wiring and the dummies are
+exact point images, so extraction finds the same capacitance for each, and
+the figure is rounding. Gradients and etch are not in the extracted netlist,
+so the mismatch row is the array's real figure. The kit draws a relative
+sigma of 4.7e-3 / sqrt(W L) for each plate, with W and L widened by 0.15 um,
+from ``sw_mm_cmim`` in the combined library that the benches use, so that
+``kit::mim_ratio_sigma`` gives 0.0764 % for one 6 um unit and 0.0382 % for the
+ratio of two groups of 8. Over 40 samples at tt the extracted array reads
+0.0418 %, against the stretch row ``caparray_ratio_sigma`` of 0.046 %. A
+stand-in of 16 kit units a group reads 0.0214 % over 40 samples and 0.0287 %
+over 300, against 0.0270 %, so each unit gets its own draw. A unit written
+with ``m=`` would not, because the kit's ``mult`` parameter does not follow
+it, and the sigma of 8 merged units reads about 2.8 times high.
+
+Size table
+~~~~~~~~~~
+
+``tclsh bench/caparray_study.tcl``, after ``make``, builds a configuration of
+every array tile and runs the bench on each extracted array at tt. Area is
+the LEF boundary. The capacitances are those of group A, and group B's agree
+to within rounding in every row. The sigma is ``kit::mim_ratio_sigma`` for
+the group size. The table below is from its run on the tiles of this
+checkout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 6 8 8 10 10 10 10 8 8
+
+   * - Tile
+     - Unit (um)
+     - Units a group
+     - Dummies
+     - Area (um2)
+     - Plate (fF)
+     - Total at top (fF)
+     - To ``vss`` (fF)
+     - Between groups (fF)
+     - Ratio error (%)
+     - Ratio sigma (%)
+   * - ``caparray``
+     - 6
+     - 8
+     - full
+     - 2249
+     - 633.0
+     - 656.3
+     - 23.79
+     - 32.70
+     - 2e-09
+     - 0.0382
+   * - ``caparray_6_8s``
+     - 6
+     - 8
+     - strip
+     - 1487
+     - 633.0
+     - 655.6
+     - 22.65
+     - 32.70
+     - 1e-09
+     - 0.0382
+   * - ``caparray_6_16``
+     - 6
+     - 16
+     - full
+     - 3699
+     - 1265.8
+     - 1314.7
+     - 39.45
+     - 75.54
+     - 1e-08
+     - 0.0270
+   * - ``caparray_6_16s``
+     - 6
+     - 16
+     - strip
+     - 2676
+     - 1265.8
+     - 1314.0
+     - 38.38
+     - 75.54
+     - 1e-08
+     - 0.0270
+   * - ``caparray_6_32``
+     - 6
+     - 32
+     - full
+     - 6086
+     - 2531.8
+     - 2631.8
+     - 68.92
+     - 163.78
+     - 6e-08
+     - 0.0191
+   * - ``caparray_6_32s``
+     - 6
+     - 32
+     - strip
+     - 4783
+     - 2531.8
+     - 2631.1
+     - 68.00
+     - 163.78
+     - 4e-08
+     - 0.0191
+   * - ``caparray_4_8``
+     - 4
+     - 8
+     - full
+     - 1276
+     - 288.9
+     - 305.1
+     - 16.05
+     - 22.66
+     - 4e-10
+     - 0.0566
+   * - ``caparray_4_8s``
+     - 4
+     - 8
+     - strip
+     - 946
+     - 288.9
+     - 304.8
+     - 15.49
+     - 22.66
+     - 3e-10
+     - 0.0566
+   * - ``caparray_4_16``
+     - 4
+     - 16
+     - full
+     - 2089
+     - 577.6
+     - 611.9
+     - 26.24
+     - 52.90
+     - 4e-09
+     - 0.0400
+   * - ``caparray_4_16s``
+     - 4
+     - 16
+     - strip
+     - 1653
+     - 577.6
+     - 611.6
+     - 25.72
+     - 52.90
+     - 3e-09
+     - 0.0400
+   * - ``caparray_4_32``
+     - 4
+     - 32
+     - full
+     - 3424
+     - 1155.3
+     - 1225.6
+     - 45.39
+     - 114.93
+     - 9e-09
+     - 0.0283
+   * - ``caparray_4_32s``
+     - 4
+     - 32
+     - strip
+     - 2868
+     - 1155.3
+     - 1225.3
+     - 44.97
+     - 114.93
+     - 6e-09
+     - 0.0283
+
+Strips save a third of the area of an 8-unit array and a fifth of a 32-unit
+one, and change the total at the top plate by 0.1 %, because the routing and
+the edge units' neighbours stay the same. Magic's extraction does not model
+the etch at a plate's edge, so what a full dummy gains over a strip is not in
+these figures. The coupling between the groups, 32.7 fF for 8 units of 6 um,
+is 5 % of a group. It was not split by layer, but the tracks of the two
+groups share every gap between rows. For the boost capacitors of the two
+sides of the switch this is a path from one boosted gate to the other, which
+the block's study must weigh. A group's wiring to ``vss`` is 2.7 % to 5.6 % of
+its plate, the most for the smallest array of 4 um units.

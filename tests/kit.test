@@ -93,6 +93,71 @@ test kit-18 {a garbled gm/Id fails} -body {
     kit::mirror_ratio_sigma $nfet 2 2 4 40 12.8x
 } -returnCodes error -result {gm/Id must be a positive number, not "12.8x"}
 
+# cap_mim_m3_1 at tt: the plate grows by sw_cap_mim_dw = 0.15 um a side, so a 6 um unit
+# has sigma 0.0047 / sqrt(6.15 x 6.15) = 0.07642 %, and two groups of 8 give
+# 0.07642 % x sqrt(2/8) = 0.03821 %
+test kit-19 {mim ratio sigma of two 8-unit groups of 6 um against the hand value} -body {
+    near [kit::mim_ratio_sigma 6 6 8] 0.03821 0.001
+} -result 1
+
+test kit-20 {mim ratio sigma of two 16-unit groups is 1/sqrt(2) of 8-unit groups} -body {
+    near [kit::mim_ratio_sigma 6 6 16] [expr {0.03821 / sqrt(2)}] 0.001
+} -result 1
+
+test kit-21 {the mim edge growth is read, not typed} -body {
+    kit::parameter_value sw_cap_mim_dw [kit::model_file parameters_cap_nom.spice]
+} -result 1.5e-7
+
+# missing or garbled mim models
+test kit-22 {a missing capacitor model file fails} -body {
+    kit::mim_ratio_sigma 6 6 8 tests/cases/caparray_no_such_models.spice
+} -returnCodes error -result {model file tests/cases/caparray_no_such_models.spice is missing}
+
+test kit-23 {a mim model without the mismatch term fails} -body {
+    kit::mim_ratio_sigma 6 6 8 tests/cases/caparray_mim_no_draw.spice
+} -returnCodes error -match glob -result {* gives sky130_fd_pr__cap_mim_m3_1 no mismatch draw in carea}
+
+test kit-24 {a mim term naming an unread parameter fails} -body {
+    kit::mim_ratio_sigma 6 6 8 tests/cases/caparray_mim_unknown_name.spice
+} -returnCodes error -match glob -result {cannot evaluate carea of sky130_fd_pr__cap_mim_m3_1: *}
+
+test kit-25 {a mim model without its wc expression fails} -body {
+    kit::mim_ratio_sigma 6 6 8 tests/cases/caparray_mim_no_width.spice
+} -returnCodes error -match glob -result {* gives sky130_fd_pr__cap_mim_m3_1 no wc expression}
+
+test kit-26 {a capacitor model file without the mim fails} -body {
+    kit::mim_ratio_sigma 6 6 8 $global
+} -returnCodes error -match glob -result {* has no subcircuit sky130_fd_pr__cap_mim_m3_1}
+
+test kit-27 {a global file without the mim coefficient fails} -body {
+    kit::mim_ratio_sigma 6 6 8 "" tests/cases/caparray_mim_no_draw.spice
+} -returnCodes error -match glob -result {* defines sw_mm_cmim 0 times, not once}
+
+test kit-28 {a parameter file without the mim edge fails} -body {
+    kit::mim_ratio_sigma 6 6 8 "" "" $global
+} -returnCodes error -match glob -result {* defines sw_cap_mim_dw 0 times, not once}
+
+test kit-29 {a mim edge naming an unread parameter fails} -body {
+    kit::mim_ratio_sigma 6 6 8 "" "" tests/cases/caparray_mim_dw_garbled.spice
+} -returnCodes error -match glob -result {cannot evaluate sw_cap_mim_dw in *}
+
+# sizes and unit counts
+test kit-30 {a group of no units fails} -body {
+    kit::mim_ratio_sigma 6 6 0
+} -returnCodes error -result {the unit count must be a positive integer, not "0"}
+
+test kit-31 {a fractional unit count fails} -body {
+    kit::mim_ratio_sigma 6 6 2.5
+} -returnCodes error -result {the unit count must be a positive integer, not "2.5"}
+
+test kit-32 {a unit of no width fails} -body {
+    kit::mim_ratio_sigma 0 6 8
+} -returnCodes error -result {the width must be a positive number of um, not "0"}
+
+test kit-33 {a garbled unit length fails} -body {
+    kit::mim_ratio_sigma 6 6x 8
+} -returnCodes error -result {the length must be a positive number of um, not "6x"}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

@@ -1,6 +1,8 @@
 # hand checks of a bench: one signoff sim run of a case configuration, read back
 # from the values file that signoff writes
 
+package require csv
+
 proc read_values {path} {
     if {![file isfile $path]} {
         error "values file $path is missing"
@@ -13,7 +15,8 @@ proc read_values {path} {
     }
     set values {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        # a sampled row's place is quoted, because it holds a comma
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: cannot read \"$line\""
         }

@@ -43,6 +43,14 @@ test values-9 {a row that was not written fails} -body {
     value [read_values $cases/good.csv] sigma
 } -returnCodes error -result {no value for row sigma}
 
+test values-10 {a quoted place with a comma is one field} -body {
+    read_values $cases/quoted.csv
+} -result {ratio_sigma 0.0214}
+
+test values-11 {a quote left open fails} -body {
+    read_values $cases/open_quote.csv
+} -returnCodes error -match glob -result {*: cannot read *}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

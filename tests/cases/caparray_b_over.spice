@@ -1,0 +1,5 @@
+* stand-in for caparray: group B 1 % over group A, no wiring
+.subckt caparray a_top a_bot b_top b_bot vss
+Ca a_top a_bot 1.000p
+Cb b_top b_bot 1.010p
+.ends

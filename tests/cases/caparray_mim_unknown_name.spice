@@ -1,0 +1,10 @@
+* cap_mim_m3_1 whose draw is scaled by a parameter that no kit file gives
+.subckt  sky130_fd_pr__cap_mim_m3_1 c0 c1  mult=1
++ w=1 l=1
++ 
+.param  wc = {w+sw_cap_mim_dw*1e6}
++ lc = {l+sw_cap_mim_dw*1e6}
++ carea = {sw_cap_mim_ca*wc*lc*(1+mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)*sw_mm_cmim*sw_mm_cmim_scale/sqrt(wc*lc*mult))}
+
+c1 c0  c1 c = {carea}
+.ends sky130_fd_pr__cap_mim_m3_1

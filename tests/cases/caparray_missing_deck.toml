@@ -1,0 +1,12 @@
+include = "tests/cases/caparray_known.toml"
+
+[library]
+cells = ["caparray"]
+layout = ""
+schematic = "tests/cases/caparray_b_over.spice"
+parasitics = "c"
+
+[[bench]]
+name = "caparray"
+deck = "tests/cases/caparray_absent.sp"
+cell = "caparray"

@@ -2,7 +2,7 @@
 
 localmatch-tiles is a matched-layout library for the SKY130 1.8 V devices. Leaf cells are drawn in Magic, one cell a file, and a single Tcl call tiles them into a matched primitive such as a common-centroid differential pair with outer dummies and a closed substrate guard ring. Every tiled cell comes with a schematic netlist written from its pattern, GDS, LEF and a report of the matching rules applied to it. The blocks built from the library follow, starting with a differential bootstrapped sampling switch.
 
-The first tiled cell is `diffpair`, a shared-source nfet pair of 4 units a device (W = 2 um, L = 0.5 um a unit) in the pattern ABBA over BAAB.
+The first tiled cell is `diffpair`, a shared-source nfet pair of 4 units a device (W = 2 um, L = 0.5 um a unit) in the pattern ABBA over BAAB. The reference capacitor array is `caparray`, two groups of 8 MIM units of 6 by 6 um in common centroid inside a ring of dummy units.
 
 ## Fresh machine
 
@@ -11,7 +11,7 @@ make        # builds every tiled layout, netlist, GDS, LEF and report into build
 make test   # runs the Tcl and Python tests, then checks every built tile's leaves and boundary
 ```
 
-`make signoff` runs the sign-off of the library, `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile, and `make pictures` renders the layout pictures of the manual.
+`make signoff` runs the sign-off of the library, `make views` refreshes the committed copies of the LEF, netlists and reports after a change to a leaf, the tiler or a tile, `make caparray-study` runs the size table of the capacitor arrays, and `make pictures` renders the layout pictures of the manual.
 
 ## Tools
 
