@@ -550,14 +550,7 @@ proc ::tiler::write_cap_rules {plan file} {
     }
     lappend lines ""
 
-    lappend lines "centroid offset from the array centre in unit pitches, and units per quadrant:"
-    lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" group dx dy q1 q2 q3 q4]
-    dict for {letter offset} [dict get $plan centroid] {
-        set counts [dict get $plan quadrants $letter]
-        lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" $letter \
-            [dict get $offset dx] [dict get $offset dy] \
-            [dict get $counts q1] [dict get $counts q2] [dict get $counts q3] [dict get $counts q4]]
-    }
+    lappend lines {*}[centroid_table $plan group]
     lappend lines ""
     lappend lines "ring type p (substrate tap on vss around the dummies)" ""
 

@@ -474,6 +474,19 @@ proc ::tiler::write_netlist {plan file} {
     write_text $file $lines
 }
 
+# centroid offset and quadrant counts of each device or group, for the report
+proc ::tiler::centroid_table {plan heading} {
+    set lines [list "centroid offset from the array centre in unit pitches, and units per quadrant:"]
+    lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" $heading dx dy q1 q2 q3 q4]
+    dict for {letter offset} [dict get $plan centroid] {
+        set counts [dict get $plan quadrants $letter]
+        lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" $letter \
+            [dict get $offset dx] [dict get $offset dy] \
+            [dict get $counts q1] [dict get $counts q2] [dict get $counts q3] [dict get $counts q4]]
+    }
+    return $lines
+}
+
 proc ::tiler::write_rules {plan file {extra {}}} {
     variable ring_text
     set body [dict get $plan body]
@@ -495,14 +508,7 @@ proc ::tiler::write_rules {plan file {extra {}}} {
     }
     lappend lines ""
 
-    lappend lines "centroid offset from the array centre in unit pitches, and units per quadrant:"
-    lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" device dx dy q1 q2 q3 q4]
-    dict for {letter offset} [dict get $plan centroid] {
-        set counts [dict get $plan quadrants $letter]
-        lappend lines [format "  %-7s %6s %6s %4s %4s %4s %4s" $letter \
-            [dict get $offset dx] [dict get $offset dy] \
-            [dict get $counts q1] [dict get $counts q2] [dict get $counts q3] [dict get $counts q4]]
-    }
+    lappend lines {*}[centroid_table $plan device]
     lappend lines ""
 
     set ring [dict get $plan ring]
