@@ -166,15 +166,7 @@ proc ::invariants::dummy_rule {devices layers} {
 # units classed by gate net and the unordered pair of diffusion nets, counted in the
 # quadrants about the centre of all units; doubled coordinates keep the centre exact
 proc ::invariants::centroid_rule {devices} {
-    set units {}
-    foreach device $devices {
-        if {[dict get $device role] eq "unit"} {
-            lappend units $device
-        }
-    }
-    if {[llength $units] == 0} {
-        error "no claimed unit lies on a device"
-    }
+    set units [claimed_units $devices device]
     set xs {}
     set ys {}
     foreach unit $units {
@@ -235,7 +227,7 @@ proc ::invariants::doubled_centre {device} {
     list [expr {$x1 + $x2}] [expr {$y1 + $y2}]
 }
 
-proc ::invariants::claimed_units {devices} {
+proc ::invariants::claimed_units {devices {kind capacitor}} {
     set units {}
     foreach device $devices {
         if {[dict get $device role] eq "unit"} {
@@ -243,7 +235,7 @@ proc ::invariants::claimed_units {devices} {
         }
     }
     if {[llength $units] == 0} {
-        error "no claimed unit lies on a capacitor"
+        error "no claimed unit lies on a $kind"
     }
     return $units
 }
