@@ -158,6 +158,28 @@ test kit-33 {a garbled unit length fails} -body {
     kit::mim_ratio_sigma 6 6x 8
 } -returnCodes error -result {the length must be a positive number of um, not "6x"}
 
+# expressions: nested definitions, integer literals and unknown names
+test kit-34 {a ratio defined through two other parameters at ss} -body {
+    set files [list [kit::model_file parameters_fet_ss.spice] $global]
+    near [kit::evaluate sw_func_tox_lv_ratio $files] [expr {(4.148e-9 + 1.52e-10) / 4.148e-9}] 1e-9
+} -result 1
+
+test kit-35 {integer literals divide as reals} -body {
+    kit::evaluate {56/(w*l)} {} {w 3 l 1}
+} -result 18.666666666666668
+
+test kit-36 {a parameter defined twice in one file fails} -body {
+    kit::evaluate sw_mm_vth0_sky130_fd_pr__nfet_01v8 tests/cases/kit_global_twice.spice
+} -returnCodes error -match glob -result {* defines sw_mm_vth0_sky130_fd_pr__nfet_01v8 2 times, not once}
+
+test kit-37 {a name that no file defines fails, naming it and the files} -body {
+    kit::evaluate {1 + nokit_parameter} [list $global]
+} -returnCodes error -result "nokit_parameter is defined in none of $global"
+
+test kit-38 {a parameter that refers to itself fails} -body {
+    kit::evaluate nrs {} {nrs {nrs}}
+} -returnCodes error -match glob -result {cannot evaluate *: definitions nest too deep}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]
