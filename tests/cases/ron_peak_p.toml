@@ -1,0 +1,11 @@
+include = "tests/cases/ron_known.toml"
+
+[library]
+cells = ["bootswitch"]
+layout = ""
+schematic = "tests/cases/ron_peak_p.spice"
+
+[[bench]]
+name = "ron"
+deck = "bench/ron.sp"
+cell = "bootswitch"

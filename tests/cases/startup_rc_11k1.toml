@@ -1,0 +1,11 @@
+include = "tests/cases/startup_known.toml"
+
+[library]
+cells = ["bootswitch"]
+layout = ""
+schematic = "tests/cases/startup_rc_11k1.spice"
+
+[[bench]]
+name = "startup"
+deck = "bench/startup.sp"
+cell = "bootswitch"

@@ -1,0 +1,9 @@
+* stand-in for bootswitch: ideal switches of 50 ohm, closed while clk is high, with -6m
+* in series on the p side, so the held difference settles at 0.4 V + -6m in cycle 1
+.subckt bootswitch inp inn outp outn clk vdd vss
+Vos shifted inp -6m
+Sp shifted outp clk vss track
+Sn inn outn clk vss track
+Rvdd vdd vss 1g
+.model track sw vt=0.5 vh=0 ron=50 roff=1t
+.ends
