@@ -46,6 +46,7 @@ test: all invariants
 
 signoff: all
 	signoff run signoff/tiles.toml
+	signoff run signoff/bootswitch.toml
 
 # refresh the committed copies of the generated views
 views: all

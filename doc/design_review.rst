@@ -68,9 +68,9 @@ pending list.
        a small ``MB`` drain the charge, and ``hold`` is delayed past it.
        If ss_cold still fails, ``MZ`` gets a series nfet in a pocket of
        its own.
-     - Bump estimate printed by the sizing script, and
-       ``v(bot) - v(in)`` printed by the stress bench at ss_cold.
-       Pending: release1:sizing, bootswitch:spec:stress_max.
+     - ``v(bot) - v(in)`` printed by the stress bench at ss_cold. The
+       sizing script does not estimate the bump. Pending:
+       bootswitch:spec:stress_max, release1:bench:stress_monitor.
    * - 4
      - At ss_cold, with ``MG`` at 2 um, ``MT`` at 5 um and ``CK`` of 20
        to 30 fF, the kick takes ``ctl`` only to 0.92 to 1.09 V against a
@@ -86,8 +86,10 @@ pending list.
        taken from the simulated turn-off at ss_cold and capped by the
        hold gap at ff_hot with ``in`` near 0 V.
      - Schematic study at ss_cold and ff_hot, printing the margin from
-       turn-off to the rise of ``hold`` at every corner. Pending:
-       release1:study:topology, release1:sizing.
+       turn-off to the rise of ``hold`` at every corner. The schematic's
+       first runs are in *Bootswitch study*, section Clock generator
+       (``hold`` reaches 0.5 V 2.6 to 10.2 ns after the switch is off).
+       Pending: release1:study:topology.
    * - 5
      - At ss_hot with high capacitance, a quarter of a 0.6 pF boost
        capacitor still gives k = 0.65 and 1.0 to 1.1 V of gate drive.
@@ -103,9 +105,11 @@ pending list.
        planted as a unit capacitor of a quarter of the area so that the
        array still tiles. If the chosen ``CB`` hides the fault, both
        entries stand as listed misses with this analysis.
-     - Quarter case printed by the sizing script, and the ``[[fault]]``
+     - Quarter case printed by ``blocks/bootswitch/sizing.tcl`` (at 12
+       units of 4 um it predicts k = 0.55 and a switch near its
+       threshold at ff_cold, far over 200 ohm), and the ``[[fault]]``
        entries boost_cap_quarter_ron and boost_cap_quarter_sfdr.
-       Pending: release1:sizing, release1:fault:boost_cap_quarter,
+       Pending: release1:fault:boost_cap_quarter,
        bootswitch:spec:ron_max, bootswitch:spec:sfdr_min.
    * - 6
      - Correct cells fail the quadrant and dummy rules: ``row`` tiles of
@@ -239,8 +243,9 @@ pending list.
        0.07 to 0.09 mV.
      - ``tests/kit.test`` (factor 1.285 at W = 2 um, L = 0.5 um against
        the hand value) and the comparison of estimate and 40 samples
-       in the library manual. The sizing script's printed estimate is
-       pending: release1:sizing.
+       in the library manual. ``blocks/bootswitch/sizing.tcl`` prints
+       the pedestal sigma of ``MS`` with the factor 1.732 at W = 2.5 um,
+       L = 0.15 um (0.030 mV, without the bump term).
    * - 15
      - Finding 8 assumed that a dummy tied to the body shorts the end
        drain. It does not: with its gate and outer column on the body
@@ -341,7 +346,11 @@ pending list.
      - The startup figure fails unless the last held difference lies
        within a stated tolerance of a few millivolts of the applied
        0.4 V. A test case with both outputs stuck at 0 V must fail.
-     - Not built. Pending: bootswitch:startup:dead_switch.
+     - ``bench/startup.sp`` prints no ``settle_cycles`` unless the last
+       held difference lies within 5 mV of 0.4 V. In
+       ``tests/bench_startup.test`` a dead stand-in whose outputs stay
+       at 0 V fails, as do stand-ins 6 mV over and under, while 4 mV
+       over and under pass.
    * - S2
      - Stress is never simulated with slow devices at the highest
        supply. Both ss corners run at 1.71 V, and none of the planned
@@ -367,7 +376,7 @@ pending list.
      - The checker turns and mirrors one net's shapes and compares them
        with the other net's layer by layer (``tests/invariant_symmetry.test``,
        where a shifted copy and a moved jog fail). The block's claims
-       are not built. Pending: bootswitch:claims:matched_nets.
+       are not built. Pending: release1:claims:matched_nets.
 
 A row leaves the pending list when its test or run passes in CI, and a
 binding row that has passed once fails CI if it is missed again. A
