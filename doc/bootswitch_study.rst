@@ -253,3 +253,15 @@ current, mismatch, the crossings at ss with 1.89 V and the area with the
 capacitors from ``bot`` are not measured yet, and each stands in the pending
 list. Both sides' plates (``CB`` and the ``bot`` capacitors) come to about
 960 um2, which with the dummy rings puts the specification's 3000 um2 at risk.
+
+The stress monitor ``bench/post/stress.py`` is written and tested but not yet
+run by a bench. It reads every ``nfet_01v8``, ``pfet_01v8`` and
+``cap_mim_m3_1`` instance of the simulated netlist and an ascii raw file of
+the transient, and prints ``vmax_v`` with the gate, drain-to-source, junction
+and MIM maxima, each with its device and pair, and the count of each device,
+which must equal the schematic's. Plain capacitors and diodes are counted as
+skipped. Its tests in ``tests/test_stress_monitor.py`` hold two unequal
+devices of each class in both orders, and the planted fault
+``stress_lookup_swap`` (gate and drain exchanged in the nfet lookup) fails
+them in sign-off. The stress bench itself is not finished, because a run of
+4.3 us with a 10 ps step stopped on "timestep too small" after about 4 us.

@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+KIT = {
+    "sky130_fd_pr__nfet_01v8": ("nfet", ("d", "g", "s", "b")),
+    "sky130_fd_pr__pfet_01v8": ("pfet", ("d", "g", "s", "b")),
+    "sky130_fd_pr__cap_mim_m3_1": ("mim", ("c0", "c1")),
+}
+
+CLASSES = {
+    "vgate_v": {"nfet": [("g", "d"), ("g", "s"), ("g", "b")],
+                "pfet": [("g", "d"), ("g", "s"), ("g", "b")]},
+    "vds_v": {"nfet": [("d", "s")], "pfet": [("d", "s")]},
+    "vjunction_v": {"nfet": [("b", "d"), ("b", "s")], "pfet": [("b", "d"), ("b", "s")]},
+    "vmim_v": {"mim": [("c0", "c1")]},
+}
+
+GROUND = {"0", "gnd"}
+
+
+class StressError(Exception):
+    pass
+
+
+def logical_lines(path, title):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StressError(f"cannot read netlist {path}: {error.strerror}")
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if title and number == 1:
+            continue
+        line = raw.split(" $ ")[0].split("\t$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StressError(f"{path}:{number}: continuation without a line")
+            lines[-1] = (lines[-1][0] + " " + line[1:], lines[-1][1])
+        else:
+            lines.append((line, number))
+    return [(line, f"{path}:{number}") for line, number in lines]
+
+
+def is_kit_file(path):
+    root = os.environ.get("PDK_ROOT")
+    text = str(path)
+    return "libs.tech" in text or (root is not None and text.startswith(root.rstrip("/") + "/"))
+
+
+class Netlist:
+    def __init__(self):
+        self.subckts = {}
+        self.top = []
+        self.globals = set()
+
+    def read(self, path, title):
+        path = Path(path)
+        if not path.is_file():
+            raise StressError(f"netlist {path} is missing")
+        scope = None
+        in_control = False
+        for line, where in logical_lines(path, title):
+            original = line.split()
+            words = _rejoin(line.lower().replace("=", " = ").split())
+            keyword = words[0]
+
+            if in_control:
+                in_control = keyword != ".endc"
+                continue
+            if keyword == ".control":
+                in_control = True
+                continue
+            if keyword == ".end":
+                break
+
+            # included files
+            if keyword in (".include", ".inc", ".lib"):
+                if len(words) < 2:
+                    raise StressError(f"{where}: {keyword} without a file")
+                name = original[1].strip("'\"")
+                target = Path(name) if os.path.isabs(name) else path.parent / name
+                if is_kit_file(target):
+                    continue
+                if keyword == ".lib":
+                    raise StressError(f"{where}: .lib outside the kit is not read")
+                if scope is not None:
+                    raise StressError(f"{where}: include inside a subcircuit")
+                self.read(target, title=False)
+                continue
+
+            if keyword == ".subckt":
+                if scope is not None or len(words) < 2:
+                    raise StressError(f"{where}: garbled .subckt")
+                ports = []
+                for word in words[2:]:
+                    if word in ("params:", "=") or "=" in word:
+                        break
+                    ports.append(word)
+                scope = (words[1], ports, [])
+                continue
+            if keyword == ".ends":
+                if scope is None:
+                    raise StressError(f"{where}: .ends without .subckt")
+                self.subckts[scope[0]] = (scope[1], scope[2])
+                scope = None
+                continue
+            if keyword == ".global":
+                self.globals.update(words[1:])
+                continue
+            if keyword.startswith("."):
+                continue
+
+            (self.top if scope is None else scope[2]).append((words, where))
+        if scope is not None:
+            raise StressError(f"{path}: .subckt {scope[0]} has no .ends")
+        return self
+
+
+def _rejoin(words):
+    # keep "w = 1" as one parameter so that the model name is the last word before it
+    joined = []
+    for word in words:
+        if joined and (word == "=" or joined[-1].endswith("=")):
+            joined[-1] += word
+        else:
+            joined.append(word)
+    return joined
+
+
+def instance_nodes(words, where):
+    names = []
+    for word in words[1:]:
+        if "=" in word or word == "params:":
+            break
+        names.append(word)
+    if len(names) < 2:
+        raise StressError(f"{where}: instance {words[0]} has no model")
+    return names[:-1], names[-1]
+
+
+class Flattener:
+    def __init__(self, netlist):
+        self.netlist = netlist
+        self.devices = []
+        self.skipped_capacitors = 0
+        self.skipped_diodes = 0
+
+    def resolve(self, node, prefix, ports):
+        if node in GROUND:
+            return "0"
+        if node in ports:
+            return ports[node]
+        if node in self.netlist.globals:
+            return node
+        return prefix + node
+
+    def walk(self, elements, prefix, ports, stack):
+        for words, where in elements:
+            name = words[0]
+            kind = name[0]
+            if kind == "x":
+                nodes, model = instance_nodes(words, where)
+                path = prefix + name
+                if model in KIT:
+                    device, terminals = KIT[model]
+                    if len(nodes) != len(terminals):
+                        raise StressError(f"{where}: {name} has {len(nodes)} terminals, "
+                                          f"{model} takes {len(terminals)}")
+                    wiring = {terminal: self.resolve(node, prefix, ports)
+                              for terminal, node in zip(terminals, nodes)}
+                    self.devices.append((path, device, wiring))
+                elif model in self.netlist.subckts:
+                    inner_ports, body = self.netlist.subckts[model]
+                    if len(nodes) != len(inner_ports):
+                        raise StressError(f"{where}: {name} has {len(nodes)} nodes, "
+                                          f"{model} has {len(inner_ports)} ports")
+                    if model in stack:
+                        raise StressError(f"{where}: {model} instantiates itself")
+                    mapping = {port: self.resolve(node, prefix, ports)
+                               for port, node in zip(inner_ports, nodes)}
+                    self.walk(body, path + ".", mapping, stack + [model])
+                elif model.startswith("sky130_fd_pr__diode"):
+                    self.skipped_diodes += 1
+                else:
+                    raise StressError(f"{where}: {name} names {model}, which is neither "
+                                      f"a subcircuit of the netlist nor a judged kit device")
+            elif kind == "c":
+                self.skipped_capacitors += 1
+            elif kind == "d":
+                self.skipped_diodes += 1
+            elif kind == "m":
+                raise StressError(f"{where}: {name} is a plain MOSFET, not a kit instance")
+        return self
+
+
+def count(devices):
+    totals = {"nfet": 0, "pfet": 0, "mim": 0}
+    for _, device, _ in devices:
+        totals[device] += 1
+    return totals
+
+
+def schematic_counts(path, cell):
+    netlist = Netlist().read(path, title=False)
+    if cell not in netlist.subckts:
+        raise StressError(f"schematic {path} has no .subckt {cell}")
+    ports, body = netlist.subckts[cell]
+    flat = Flattener(netlist).walk(body, cell + ".", {port: port for port in ports}, [cell])
+    return count(flat.devices)
+
+
+def read_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"waveform {path} is missing")
+    data = path.read_bytes()
+
+    plots = []
+    position = 0
+    while position < len(data):
+        marker = data.find(b"Values:", position)
+        if marker < 0:
+            raise StressError(f"waveform {path} has no Values section")
+        try:
+            head = data[position:marker].decode("ascii")
+        except UnicodeDecodeError:
+            raise StressError(f"waveform {path} is not an ascii rawfile")
+        following = data.find(b"\nTitle:", marker)
+        following = len(data) if following < 0 else following + 1
+        plots.append(read_plot(path, head, data[marker + len(b"Values:"):following]))
+        position = following
+
+    transients = [plot for plot in plots if plot[0].lower().startswith("transient")]
+    if len(transients) != 1:
+        raise StressError(f"waveform {path} holds {len(transients)} transient plots, not one")
+    _, names, table = transients[0]
+    if table.shape[0] < 2 or names[0] != ("time", "time"):
+        raise StressError(f"waveform {path} is not a transient over time")
+
+    voltages = {}
+    for column, (name, kind) in enumerate(names):
+        if kind != "voltage":
+            continue
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = table[:, column]
+    voltages["0"] = np.zeros(table.shape[0])
+    return voltages
+
+
+def read_plot(path, head, body):
+    header = {}
+    lines = head.splitlines()
+    if "Variables:" not in lines:
+        raise StressError(f"waveform {path} has no Variables section")
+    split = lines.index("Variables:")
+    for line in lines[:split]:
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+    try:
+        variables = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise StressError(f"waveform {path} lacks its variable or point count")
+    if header.get("Flags", "real").split()[0] != "real":
+        raise StressError(f"waveform {path} holds {header.get('Flags')} values")
+
+    names = []
+    for line in lines[split + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise StressError(f"waveform {path}: garbled variable line '{line}'")
+        names.append((words[1], words[2]))
+    if len(names) != variables:
+        raise StressError(f"waveform {path} lists {len(names)} variables, "
+                          f"its header says {variables}")
+
+    # a large transient is parsed by numpy in one pass, which stops early or splits at a bad number
+    expected = points * (variables + 1)
+    characters = np.frombuffer(body, dtype=np.uint8)
+    blank = np.isin(characters, np.frombuffer(b" \t\r\n", dtype=np.uint8))
+    words = int(np.count_nonzero(~blank[1:] & blank[:-1])) + int(characters.size > 0 and not blank[0])
+    if words != expected:
+        raise StressError(f"waveform {path} holds {words} numbers, "
+                          f"{points} points of {variables} variables need {expected}")
+    try:
+        text = body.decode("ascii")
+    except UnicodeDecodeError:
+        raise StressError(f"waveform {path} is not an ascii rawfile")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            values = np.fromstring(text, sep=" ")
+    except ValueError:
+        values = np.zeros(0)
+    if values.size != expected:
+        raise StressError(f"waveform {path} holds a value that is not a number")
+    table = values.reshape(points, variables + 1)
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise StressError(f"waveform {path} has its points out of sequence")
+    if not np.all(np.isfinite(table)):
+        raise StressError(f"waveform {path} holds a value that is not finite")
+    return header.get("Plotname", ""), names, table[:, 1:]
+
+
+def worst(devices, voltages):
+    found = {}
+    for path, device, wiring in devices:
+        waves = {}
+        for terminal, node in wiring.items():
+            if node not in voltages:
+                raise StressError(f"{path} {terminal}: node {node} is not in the waveform")
+            waves[terminal] = voltages[node]
+        for figure, pairs in CLASSES.items():
+            for first, second in pairs.get(device, []):
+                value = float(np.max(np.abs(waves[first] - waves[second])))
+                if figure not in found or value > found[figure][0]:
+                    found[figure] = (value, path, device, f"{first}-{second}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="largest terminal-pair voltage of every kit device")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--deck", default="run.sp")
+    parser.add_argument("--raw", default="stress.raw")
+    parser.add_argument("--schematic", default=os.environ.get(
+        "STRESS_SCHEMATIC", "blocks/bootswitch/bootswitch.spice"))
+    parser.add_argument("--cell", default="bootswitch")
+    options = parser.parse_args()
+
+    try:
+        if not options.dir:
+            raise StressError("no run folder (SIGNOFF_DIR is not set)")
+        folder = Path(options.dir)
+        netlist = Netlist().read(folder / options.deck, title=True)
+        flat = Flattener(netlist).walk(netlist.top, "", {}, [])
+        totals = count(flat.devices)
+        expected = schematic_counts(options.schematic, options.cell)
+        voltages = read_raw(folder / options.raw)
+        found = worst(flat.devices, voltages)
+    except StressError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+
+    for device in ("nfet", "pfet", "mim"):
+        print(f"n_{device} = {totals[device]}")
+    print(f"stress: skipped {flat.skipped_capacitors} plain capacitor lines "
+          f"and {flat.skipped_diodes} junction diodes, which are not judged")
+
+    # the mim plates have their own class and also count in the overall maximum
+    overall = max(found.values(), key=lambda entry: entry[0]) if found else None
+    for figure, entry in [("vmax_v", overall)] + [(name, found.get(name)) for name in CLASSES]:
+        if entry is None:
+            continue
+        value, path, device, pair = entry
+        print(f"{figure} = {value:.9g}")
+        print(f"stress: {figure} at {path} ({device}) {pair}")
+
+    failed = False
+    for device in ("nfet", "pfet", "mim"):
+        if totals[device] == 0:
+            print(f"stress: no {device} instance in the simulated netlist", file=sys.stderr)
+            failed = True
+        elif totals[device] != expected[device]:
+            print(f"stress: {totals[device]} {device} instances simulated, "
+                  f"{expected[device]} in {options.cell} of {options.schematic}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

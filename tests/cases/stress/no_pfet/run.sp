@@ -1,0 +1,12 @@
+* stress monitor case, without a pfet
+.include cells.spice
+Xdut inp inn outp outn clk vdd vss bootswitch
+Vdd vdd 0 1.8
+Vss vss 0 0
+.control
+set filetype=ascii
+save all
+tran 1n 3n
+write stress.raw
+.endc
+.end
