@@ -163,10 +163,8 @@ proc ::invariants::dummy_rule {devices layers} {
     list [expr {$faults ? "fail" : "pass"}] $lines
 }
 
-# units classed by gate net and the unordered pair of diffusion nets, counted in the
-# quadrants about the centre of all units; doubled coordinates keep the centre exact
-proc ::invariants::centroid_rule {devices} {
-    set units [claimed_units $devices device]
+# centre of the box over all units, doubled so that it stays an integer
+proc ::invariants::doubled_array_centre {units} {
     set xs {}
     set ys {}
     foreach unit $units {
@@ -174,8 +172,15 @@ proc ::invariants::centroid_rule {devices} {
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
-    set cx [expr {[tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]}]
-    set cy [expr {[tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]}]
+    list [expr {[tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]}] \
+        [expr {[tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]}]
+}
+
+# units classed by gate net and the unordered pair of diffusion nets, counted in the
+# quadrants about the centre of all units; doubled coordinates keep the centre exact
+proc ::invariants::centroid_rule {devices} {
+    set units [claimed_units $devices device]
+    lassign [doubled_array_centre $units] cx cy
 
     set classes {}
     foreach unit $units {
@@ -379,15 +384,7 @@ proc ::invariants::claimed_groups {claims} {
 proc ::invariants::cap_centroid_rule {devices claims} {
     set groups [claimed_groups $claims]
     set units [claimed_units $devices]
-    set xs {}
-    set ys {}
-    foreach unit $units {
-        lassign [dict get $unit rect] x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set cx [expr {[tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]}]
-    set cy [expr {[tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]}]
+    lassign [doubled_array_centre $units] cx cy
 
     set tallies [lrepeat 2 {q1 0 q2 0 q3 0 q4 0 dx 0 dy 0 count 0 letters {}}]
     set unclassified {}
