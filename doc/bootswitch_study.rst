@@ -239,29 +239,180 @@ With 16 units of 4 um or 8 units of 6 um the quarter case reads 122 and 117
 ohm and 80 and 85 dB at ff_cold, under both limits, as review finding 5
 expected for the larger capacitor. The fault entries are not planted yet.
 
+Stress
+------
+
+The bench ``bench/stress.sp`` runs both sides with the block's own clock
+generator and 2 pF on each output, from discharged capacitors, with the supply
+and ground each through 1 ohm. The supply ramps over the first 100 ns. Both
+inputs then ramp from 0 to 1.8 V (200 to 600 ns), ``inn`` ramps back to 0 V
+(700 to 1100 ns), a full-scale sine at 31/64 of 10 MS/s follows in antiphase
+for 16 periods (1200 to 2800 ns), and 15 input states are stepped in 100 ps,
+20 ns into each hold phase, so that at every turn-on an output holds the other
+rail. The largest time step is the 100 ps clock edge over ``edge_points``
+(10, so 10 ps), and a run takes about 2.5 minutes on one thread. The monitor
+``bench/post/stress.py`` reads the simulated netlist and the whole waveform. It
+counts 47 ``nfet_01v8``, 22 ``pfet_01v8`` and 61 ``cap_mim_m3_1`` instances,
+the schematic's counts, and skips the two load capacitors of the bench.
+
+The steps wait 20 ns because ``hold`` grounds ``bot`` only 17.5 ns after the
+falling edge at ss_cold. A step on the falling edge itself ends before the
+switch is off (``gate`` is within 0.5 V of ``bot`` 0.25 to 0.38 ns after the
+edge), and in a run of that earlier form of the deck at tt (not kept) it put
+2.43 V from gate to source on ``MS`` and ``MB``, because no floating domain
+that follows ``in`` over nanoseconds can follow a 100 ps step. The block
+therefore needs an input that settles before the sampling edge, which the
+datasheet must state.
+
+Results on the schematic, from ``signoff run signoff/bootswitch.toml`` (five
+corners) and ``signoff sim bench/crossings/bootswitch.toml stress
+--schematic`` (ss at 1.89 V, "low" for low resistors and capacitors). Each
+figure is in V, and the pairs are the larger of the two sides, which agree
+within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 9 9 9 9 7 7 7 7
+
+   * - Condition
+     - ``vmax_v`` (device, pair)
+     - gate
+     - d-s
+     - junction
+     - MIM
+     - bot - in
+     - top - ctl
+     - ctl - bot
+     - gate - out
+   * - tt
+     - 6.796 (``xsd1p1`` g-s)
+     - 6.796
+     - 6.796
+     - 6.796
+     - 1.885
+     - 0.502
+     - 1.742
+     - 1.849
+     - 1.773
+   * - ss_cold
+     - 6.333 (``xsd1p1`` g-s)
+     - 6.333
+     - 6.333
+     - 6.333
+     - 1.870
+     - 0.488
+     - 1.665
+     - 1.764
+     - 1.725
+   * - ss_hot
+     - 6.284 (``xsd1p1`` g-s)
+     - 6.284
+     - 6.284
+     - 6.284
+     - 1.805
+     - 0.543
+     - 1.671
+     - 1.758
+     - 1.775
+   * - ff_cold
+     - 7.311 (``xsd1p1`` g-s)
+     - 7.311
+     - 7.311
+     - 7.311
+     - 1.905
+     - 0.385
+     - 1.806
+     - 1.933
+     - 1.784
+   * - ff_hot
+     - 7.266 (``xsd2p2`` d-s)
+     - 7.266
+     - 7.266
+     - 7.266
+     - 1.899
+     - 0.347
+     - 1.778
+     - 1.924
+     - 1.781
+   * - ss, 1.89 V, -40 C
+     - 6.567 (``xsd1p1`` g-s)
+     - 6.567
+     - 6.567
+     - 6.567
+     - 1.899
+     - 0.490
+     - 1.841
+     - 1.945
+     - 1.882
+   * - ss, 1.89 V, 125 C
+     - 6.780 (``xsd1p2`` d-s)
+     - 6.686
+     - 6.780
+     - 6.780
+     - 1.898
+     - 0.530
+     - 1.845
+     - 1.940
+     - 1.936
+   * - ss, 1.89 V, -40 C, low
+     - 6.567 (``xsd1p1`` g-s)
+     - 6.567
+     - 6.567
+     - 6.567
+     - 1.902
+     - 0.476
+     - 1.810
+     - 1.947
+     - 1.815
+   * - ss, 1.89 V, 125 C, low
+     - 6.777 (``xsd1p2`` d-s)
+     - 6.683
+     - 6.777
+     - 6.777
+     - 1.901
+     - 0.465
+     - 1.797
+     - 1.941
+     - 1.843
+
+The schematic misses the specification's 1.95 V at every condition, and the
+largest pair is not in the booster. It is the inner node between the switching
+and the current-limiting pfet of each delay stage (``stage1_source_p``,
+``stage2_source_p``), which falls to -5.1 to -6.3 V while ``vdd`` is still
+under the threshold of the long pfet, 48 to 71 ns into the ramp. Two such
+pfets alone on a ramped supply (a scratch deck, not kept) reproduce the
+runaway (-5.9 V), and it is the same at 2, 20 and 200 ps steps and with Gear
+integration, so it is what the models predict for a node that only
+subthreshold and gate-induced leakage define. The nfet stages lift their inner
+node to 1.9 to 2.1 V, while ``vdd`` is at 0.5 to 0.66 V, in the same way. With
+the order of each stage exchanged (switching device at the rail, limiting
+device at the output) the inner node stayed between the rails in the same
+scratch deck. The monitor's rank lines name the next mechanisms, all in the clock
+generator: the series node of the kick NAND (``xka1`` 1.91 to 2.15 V from
+drain to source at the 3.0 and 3.8 us steps), the series node of the hold NOR
+(``xha3`` 1.97 to 2.18 V at 150 ns) and the hold NOR output stage (``xhb1``,
+``xha1`` 1.86 to 2.05 V). In the booster, ``ctl - bot`` reaches 1.933 V at
+ff_cold and 1.947 V at ss with 1.89 V, the ``MZ`` cascode gate to source
+reaches 1.974 V at ff_hot (rank 10), and ``bot`` rises 0.35 to 0.54 V above
+``in``, over the plan's bound of 0.3 V, in the hold gap. The largest MIM
+voltage (1.80 to 1.91 V) is across the ``bot`` capacitors and the delay loads.
+
+The time step was checked once at ff_cold, the condition with the largest
+figure, against a run at half the step (``signoff sim signoff/bootswitch.toml
+stress --corner ff_cold --schematic --at edge_points=20``, 5 ps, 4 minutes).
+Every figure moved up by at most 5.5 mV: ``vmax_v`` 7.3112 to 7.3159 V, the
+kick NAND node 2.1527 to 2.1528 V, the hold NOR 2.0116 to 2.0150 V, ``ctl -
+bot`` 1.933 to 1.938 V and ``gate - out`` 1.784 to 1.786 V, and the MIM
+maximum stayed at 1.905 V. The 10 ps step therefore reads low by up to about
+6 mV, which a design margin must cover. The inputs are behavioural
+functions without breakpoints, because a run at 5 ps with source breakpoints
+stopped on "timestep too small" 3.22 us into the run.
+
 Open points
 -----------
 
-In the same scratch deck the largest terminal-pair voltage was 1.88 V at tt
-and ss, and 1.97 V at ff_cold and ff_hot, from ``vdd`` to the cascode node of
-``MZ`` while ``bot`` and that node dip about 80 mV below ground at the fall of
-``kick``. ``ctl`` to ``bot`` reached 1.93 V and ``vdd`` to ``gate`` (``MC``)
-1.92 V. An input step 5 ns into hold lifted ``bot`` 0.75 to 1.01 V above
-``in`` at tt and ss while the return step was still running, which
-forward-biases the ``bot`` pocket. Stress, the pedestal, SFDR, the supply
-current, mismatch, the crossings at ss with 1.89 V and the area with the
-capacitors from ``bot`` are not measured yet, and each stands in the pending
-list. Both sides' plates (``CB`` and the ``bot`` capacitors) come to about
-960 um2, which with the dummy rings puts the specification's 3000 um2 at risk.
-
-The stress monitor ``bench/post/stress.py`` is written and tested but not yet
-run by a bench. It reads every ``nfet_01v8``, ``pfet_01v8`` and
-``cap_mim_m3_1`` instance of the simulated netlist and an ascii raw file of
-the transient, and prints ``vmax_v`` with the gate, drain-to-source, junction
-and MIM maxima, each with its device and pair, and the count of each device,
-which must equal the schematic's. Plain capacitors and diodes are counted as
-skipped. Its tests in ``tests/test_stress_monitor.py`` hold two unequal
-devices of each class in both orders, and the planted fault
-``stress_lookup_swap`` (gate and drain exchanged in the nfet lookup) fails
-them in sign-off. The stress bench itself is not finished, because a run of
-4.3 us with a 10 ps step stopped on "timestep too small" after about 4 us.
+Stress is the open point of the block. The pedestal, SFDR, the supply current,
+mismatch and the area with the capacitors from ``bot`` are not measured yet,
+and each stands in the pending list. Both sides' plates (``CB`` and the
+``bot`` capacitors) come to about 960 um2, which with the dummy rings puts the
+specification's 3000 um2 at risk.

@@ -36,6 +36,16 @@ def worst(stdout, figure):
     raise AssertionError(f"no device line for {figure} in:\n{stdout}")
 
 
+def ranks(stdout):
+    found = []
+    for line in stdout.splitlines():
+        if line.startswith("stress: rank "):
+            number, entry = line[len("stress: rank "):].split(": ", 1)
+            assert int(number) == len(found) + 1, stdout
+            found.append(entry)
+    return found
+
+
 def run_folder(tmp_path, deck="over_limit", cells=None, raw=None):
     shutil.copy(CASES / deck / "run.sp", tmp_path / "run.sp")
     shutil.copy(cells or CASES / deck / "cells.spice", tmp_path / "cells.spice")
@@ -95,6 +105,64 @@ def test_1mv_over_limit_prints_in_full():
     assert worst(out, "vgate_v") == "xdut.xmp (pfet) g-s"
 
 
+# ranked devices
+
+WORSE_RANKS = [
+    "2.0000 V xdut.xb1.xc (mim) c0-c1 at 1.000 ns",
+    "1.9000 V xdut.xb2.xc (mim) c0-c1 at 2.000 ns",
+    "1.7000 V xdut.xmn1 (nfet) d-s at 1.000 ns",
+    "1.6500 V xdut.xs2.xp2 (pfet) d-s at 2.000 ns",
+    "1.6000 V xdut.xmn3 (nfet) b-d at 3.000 ns",
+    "1.5000 V xdut.xmn2 (nfet) g-s at 2.000 ns",
+    "1.4500 V xdut.xp1 (pfet) g-d at 1.000 ns",
+]
+
+
+def test_ranks_same_in_both_orders():
+    found = {}
+    for order in ("worse_first", "worse_second"):
+        code, out, err = run(CASES / order)
+        assert code == 0, out + err
+        found[order] = ranks(out)
+    assert found["worse_first"] == WORSE_RANKS
+    assert found["worse_second"] == WORSE_RANKS
+
+
+@pytest.mark.parametrize("order", ["worse_first", "worse_second"])
+def test_smaller_device_ranks_later(order):
+    code, out, err = run(CASES / order)
+    assert code == 0, out + err
+    paths = [entry.split()[2] for entry in ranks(out)]
+    assert paths.index("xdut.xb1.xc") < paths.index("xdut.xb2.xc")
+    assert paths.index("xdut.xmn3") < paths.index("xdut.xmn2")
+
+
+def test_ranks_follow_class_lines_and_hold_no_figure():
+    code, out, err = run(CASES / "worse_first")
+    assert code == 0, out + err
+    lines = out.splitlines()
+    first = lines.index("stress: rank 1: " + WORSE_RANKS[0])
+    assert lines[first - 1] == "stress: vmim_v at xdut.xb1.xc (mim) c0-c1"
+    assert all(" = " not in line for line in lines[first:])
+
+
+def test_ranks_stop_at_twelve():
+    code, out, err = run(CASES / "many_devices")
+    assert code == 0, out + err
+    found = ranks(out)
+    assert len(found) == 12
+    assert found[:6] == [
+        "1.9000 V xdut.xmim (mim) c0-c1 at 1.100 ns",
+        "1.8000 V xdut.xmp (pfet) g-d at 1.000 ns",
+        "1.7000 V xdut.xmc (nfet) g-d at 2.000 ns",
+        "1.6500 V xdut.xmd (nfet) g-d at 1.100 ns",
+        "1.5000 V xdut.xma (nfet) g-d at 2.000 ns",
+        "1.5000 V xdut.xmb (nfet) g-d at 1.000 ns",
+    ]
+    assert found[11] == "0.9000 V xdut.xmj (nfet) g-d at 2.000 ns"
+    assert "xdut.xmk" not in out
+
+
 # bad waveforms
 
 def test_missing_waveform_fails(tmp_path):
@@ -115,6 +183,7 @@ def test_bad_waveform_fails(tmp_path, name, message):
     assert code != 0
     assert message in err
     assert "vmax_v" not in out
+    assert "stress: rank" not in out
 
 
 # counts and netlists

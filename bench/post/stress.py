@@ -23,6 +23,8 @@ CLASSES = {
 
 GROUND = {"0", "gnd"}
 
+RANKED_DEVICES = 12
+
 
 class StressError(Exception):
     pass
@@ -254,7 +256,7 @@ def read_raw(path):
             name = name[2:-1]
         voltages[name] = table[:, column]
     voltages["0"] = np.zeros(table.shape[0])
-    return voltages
+    return table[:, 0], voltages
 
 
 def read_plot(path, head, body):
@@ -315,20 +317,30 @@ def read_plot(path, head, body):
     return header.get("Plotname", ""), names, table[:, 1:]
 
 
-def worst(devices, voltages):
+def worst(devices, time, voltages):
     found = {}
+    ranked = []
     for path, device, wiring in devices:
         waves = {}
         for terminal, node in wiring.items():
             if node not in voltages:
                 raise StressError(f"{path} {terminal}: node {node} is not in the waveform")
             waves[terminal] = voltages[node]
+        largest = None
         for figure, pairs in CLASSES.items():
             for first, second in pairs.get(device, []):
-                value = float(np.max(np.abs(waves[first] - waves[second])))
+                swing = np.abs(waves[first] - waves[second])
+                index = int(np.argmax(swing))
+                value = float(swing[index])
                 if figure not in found or value > found[figure][0]:
                     found[figure] = (value, path, device, f"{first}-{second}")
-    return found
+                if largest is None or value > largest[0]:
+                    largest = (value, path, device, f"{first}-{second}", float(time[index]))
+        ranked.append(largest)
+
+    # equal values go by path, so the list does not depend on netlist order
+    ranked.sort(key=lambda entry: (-entry[0], entry[1]))
+    return found, ranked[:RANKED_DEVICES]
 
 
 def main():
@@ -349,8 +361,8 @@ def main():
         flat = Flattener(netlist).walk(netlist.top, "", {}, [])
         totals = count(flat.devices)
         expected = schematic_counts(options.schematic, options.cell)
-        voltages = read_raw(folder / options.raw)
-        found = worst(flat.devices, voltages)
+        time, voltages = read_raw(folder / options.raw)
+        found, ranked = worst(flat.devices, time, voltages)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -368,6 +380,10 @@ def main():
         value, path, device, pair = entry
         print(f"{figure} = {value:.9g}")
         print(f"stress: {figure} at {path} ({device}) {pair}")
+
+    for number, (value, path, device, pair, moment) in enumerate(ranked, 1):
+        print(f"stress: rank {number}: {value:.4f} V {path} ({device}) {pair} "
+              f"at {moment * 1e9:.3f} ns")
 
     failed = False
     for device in ("nfet", "pfet", "mim"):

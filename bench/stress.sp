@@ -1,0 +1,80 @@
+bootswitch stress bench
+* the monitor in bench/post reads stress.raw with the simulated netlist and judges every
+* terminal pair of every kit device. this deck prints the floating-domain pairs of each
+* side, so that a failure points at its case
+
+.param edge_points = 10
+.csparam points = {edge_points}
+
+Xdut inp inn outp outn clk vdd vss bootswitch
+Cp outp 0 2p
+Cn outn 0 2p
+
+* supply and ground, 1 ohm each
+* every source starts at 0 V, so the operating point leaves every capacitor discharged
+* without uic
+Vsupply supply 0 pwl(0 0 100n {vdd})
+Rvdd supply vdd 1
+Rvss vss 0 1
+
+* clock, track while high
+* its high level follows the supply, as a driver on the same supply would
+Vphase phase 0 pulse(0 1 50n 100p 100p 49.9n 100n)
+Bclk clk 0 v = v(supply) * v(phase)
+
+* inputs
+* both sides ramp up over four periods, then inn ramps back down over four. a full-scale
+* sine at 31/64 of 10 MS/s follows for 16 periods in antiphase and ends at 0.9 V on the
+* falling edge at 2800 ns. from there the inputs step in 100 ps, 20 ns into every hold
+* phase, through (0, 0) (1.8, 1.8) (0, 0) (1.8, 0) (0, 1.8) (1.8, 0) (0, 0) (0, 1.8)
+* (0, 0) (1.8, 1.8) (1.8, 0) (1.8, 1.8) (0, 1.8) (1.8, 1.8) (0, 0), so at each turn-on
+* an output holds the other rail, and each side steps both ways with the other side
+* still, in antiphase and in phase.
+* the steps wait until hold has grounded bot at every corner (17.5 ns at ss_cold). a step
+* on the falling edge itself ends before the switch is off, and no floating domain that
+* follows in over nanoseconds can follow it.
+* the steps are behavioural pwl functions, because a source breakpoint stops a run at
+* 5 ps on a time step too small. they set no breakpoints, and the point at 5 us holds
+* the last value, since pwl() extends its last segment
+.param fin = {31 / 64 * 10e6}
+Bslowp slowp 0 v = pwl(time,
++ 0, 0, 200n, 0, 600n, 1.8, 1200n, 1.8, 2800n, 0.9, 2820n, 0.9, 2820.1n, 0,
++ 2920n, 0, 2920.1n, 1.8, 3020n, 1.8, 3020.1n, 0, 3120n, 0, 3120.1n, 1.8, 3220n, 1.8, 3220.1n, 0,
++ 3320n, 0, 3320.1n, 1.8, 3420n, 1.8, 3420.1n, 0, 3720n, 0, 3720.1n, 1.8, 4020n, 1.8, 4020.1n, 0,
++ 4120n, 0, 4120.1n, 1.8, 4220n, 1.8, 4220.1n, 0, 5000n, 0)
+Bslown slown 0 v = pwl(time,
++ 0, 0, 200n, 0, 600n, 1.8, 700n, 1.8, 1100n, 0, 1200n, 0, 2800n, 0.9, 2820n, 0.9, 2820.1n, 0,
++ 2920n, 0, 2920.1n, 1.8, 3020n, 1.8, 3020.1n, 0, 3220n, 0, 3220.1n, 1.8, 3320n, 1.8, 3320.1n, 0,
++ 3520n, 0, 3520.1n, 1.8, 3620n, 1.8, 3620.1n, 0, 3720n, 0, 3720.1n, 1.8, 3820n, 1.8, 3820.1n, 0,
++ 3920n, 0, 3920.1n, 1.8, 4220n, 1.8, 4220.1n, 0, 5000n, 0)
+Binp inp 0 v = (time >= 1200n && time < 2800n) ? 0.9 + 0.9 * cos(2 * pi * fin * (time - 1200n)) : v(slowp)
+Binn inn 0 v = (time >= 1200n && time < 2800n) ? 0.9 - 0.9 * cos(2 * pi * fin * (time - 1200n)) : v(slown)
+
+.control
+* time step
+* the largest step is the 100 ps clock edge over edge_points, so a peak at an edge is
+* not stepped over
+let tmax = 100p / points
+* every net of the schematic, without the body nodes inside each kit device, which
+* would make the file seven times larger
+save inp inn outp outn clk vdd vss xdut.delay1 xdut.stage1_source_n xdut.stage1_source_p xdut.delay2 xdut.delay3 xdut.stage2_source_n xdut.stage2_source_p xdut.clk_delayed xdut.kick_nand xdut.kick_stack xdut.kick_and xdut.kick xdut.hold_nor xdut.hold_stack xdut.hold_or xdut.hold xdut.hold_source_n xdut.hold_source_p xdut.gatep xdut.botp xdut.ctlp xdut.topp xdut.cascodep xdut.gaten xdut.botn xdut.ctln xdut.topn xdut.cascoden
+tran $&tmax 4300n 0 $&tmax
+set filetype=ascii
+write stress.raw
+
+* floating-domain pairs of each side
+* each is the largest value in the sense of its case, because in hold bot and gate sit
+* up to 1.8 V below in and out by design
+let bot_in_p_v = vecmax(v(xdut.botp) - v(inp))
+let top_ctl_p_v = vecmax(v(xdut.topp) - v(xdut.ctlp))
+let ctl_bot_p_v = vecmax(v(xdut.ctlp) - v(xdut.botp))
+let gate_out_p_v = vecmax(v(xdut.gatep) - v(outp))
+let bot_in_n_v = vecmax(v(xdut.botn) - v(inn))
+let top_ctl_n_v = vecmax(v(xdut.topn) - v(xdut.ctln))
+let ctl_bot_n_v = vecmax(v(xdut.ctln) - v(xdut.botn))
+let gate_out_n_v = vecmax(v(xdut.gaten) - v(outn))
+print bot_in_p_v top_ctl_p_v ctl_bot_p_v gate_out_p_v
+print bot_in_n_v top_ctl_n_v ctl_bot_n_v gate_out_n_v
+.endc
+
+.end

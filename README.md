@@ -38,7 +38,7 @@ The sky130A PDK is expected under `$PDK_ROOT`. Only the last line `SIGNOFF PASS`
 | `tiles/` | one tiling call a tiled cell |
 | `check/` | layout checks of our own |
 | `blocks/` | kit constants read from the model files (`kit.tcl`), and each block's schematic and sizing script |
-| `bench/` | ngspice testbenches |
+| `bench/` | ngspice testbenches, their post-processing (`post/`) and the configuration of the crossings run by hand outside CI (`crossings/`) |
 | `signoff/` | sign-off configuration, copies of the locked limits, pending list |
 | `lef/`, `netlist/`, `reports/` | committed copies of generated views, compared with the built ones by `signoff` |
 | `doc/` | reference manual and design review |
