@@ -5,6 +5,7 @@ bootswitch stress bench
 
 .param edge_points = 10
 .csparam points = {edge_points}
+.csparam supply_v = {vdd}
 
 Xdut inp inn outp outn clk vdd vss bootswitch
 Cp outp 0 2p
@@ -75,6 +76,15 @@ let ctl_bot_n_v = vecmax(v(xdut.ctln) - v(xdut.botn))
 let gate_out_n_v = vecmax(v(xdut.gaten) - v(outn))
 print bot_in_p_v top_ctl_p_v ctl_bot_p_v gate_out_p_v
 print bot_in_n_v top_ctl_n_v ctl_bot_n_v gate_out_n_v
+
+* kick edges of the period from 2300 ns, 10 to 90 % of the supply
+let low = 0.1 * supply_v
+let high = 0.9 * supply_v
+meas tran kick_fall trig v(xdut.kick) val=$&low fall=1 td=2350n targ v(xdut.kick) val=$&high fall=1 td=2350n
+meas tran kick_rise trig v(xdut.kick) val=$&low rise=1 td=2399n targ v(xdut.kick) val=$&high rise=1 td=2399n
+let kick_fall_ps = -kick_fall * 1e12
+let kick_rise_ps = kick_rise * 1e12
+print kick_fall_ps kick_rise_ps
 .endc
 
 .end

@@ -423,10 +423,10 @@ proc ::kit::fet_constants {device w l corner {fet ""} {global ""} {parameters ""
 
     set constants [dict create type [dict get $card type] bin [dict get $card name] \
         w [expr {$w * 1e-6}] l [expr {$l * 1e-6}] leff $leff weff $weff]
-    foreach name {vth0 k1 k3 w0 lpe0 kt1 u0 ua ub ua1 ub1 rdsw rdswmin prwg prt wr} {
+    foreach name {vth0 k1 k3 w0 lpe0 kt1 ute u0 ua ub ua1 ub1 rdsw rdswmin prwg prt wr} {
         dict set constants $name [binned $card $name $leff $weff $files $known]
     }
-    foreach name {toxe toxm epsrox ndep tnom ute cgso cgdo rsh cjs cjsws cjswgs} {
+    foreach name {toxe toxm epsrox ndep tnom cgso cgdo rsh cjs cjsws cjswgs} {
         dict set constants $name [card_value $card $name $files $known]
     }
     dict set constants delvto [expr {[dict exists $known delvto] ? [evaluate [dict get $known delvto] $files $known] : 0.0}]

@@ -96,37 +96,49 @@ units of 4 um, ``CK`` 30 fF, 2 pF, 10 MHz) it gives these figures.
      - 0.627 to 0.815 V
      - ff_hot to ss_cold, body at source, bin ``nshort_model.32``
    * - ``Cp``
-     - 72.9 fF at tt
-     - ``MS`` gate and overlap 34.8 fF, other gates and drains 13.1 fF, and
+     - 77.8 fF at tt
+     - ``MS`` gate and overlap 34.8 fF, other gates and drains 18.0 fF, and
        an allowance of 25 fF for the ``top`` well and wiring that the
        layout must replace
    * - k at tt and ss_hot
-     - 0.850, 0.868
+     - 0.842, 0.861
      - ``CB`` / (``CB`` + ``Cp``)
    * - single-ended pedestal
-     - -8.3 mV
+     - -8.2 mV
      - tt, ``in`` = 0.9 V, half the channel charge and the overlap on 2 pF
    * - differential pedestal sigma
      - 0.030 mV
      - threshold mismatch of ``MS`` with the kit's factor 1.732, without the
        bump term that the plan adds
    * - supply current
-     - 4.8 uA
+     - 5.0 uA
      - ff_cold, (2 ``Cp`` + 2 ``CK`` + 50 fF of clock generator) vdd f
    * - SFDR
      - 115 dB
      - an upper bound, from the input dependence of the gate drive alone
+   * - kick lift at ss_cold
+     - 0.348 V
+     - ``CK`` vdd / (``CK`` + ``Cctl``) less the threshold of ``MG``, with
+       ``Cctl`` 16.2 fF at tt. The plan asks 0.4 V, which only 1.3 times
+       ``CK`` reaches (0.441 V). The latch still flips at ss_cold in every
+       bench
+   * - kick current over the holding device
+     - 6.08 at turn-off, 3.55 at turn-on
+     - ff_cold, ``CK`` vdd / 150 ps against the saturation current of
+       ``ML2`` and of ``ML1`` counted as an nfet, which overstates it
    * - area
-     - 2060 um2
+     - 3109 um2
      - ``CB`` of both sides interpolated from the capacitor size table
-       (1300 um2), plus the plan's estimates for the switch pair (400), the
-       floating domain (2 x 80) and the rest (200). The capacitors from
-       ``bot`` to ``vss`` are not in this figure
+       (1300 um2), the ``bot`` capacitors as plates at the capm.2a spacing
+       (2 x 16 units of 4 um, 750 um2), and estimates for the switch pair
+       (400), the floating domain (2 x 80), the clock generator (300) and the
+       kick capacitors and routing (200)
 
 The on-resistance is the square law in deep triode with the kit's mobility
 and temperature terms, ``rdsw`` and the diffusion resistance. Checked by hand
 against ngspice operating points at ss_hot and 1.404 V of gate drive, it read
-70.3 ohm against 75.1 ohm, 7 % low. The ``Cp`` estimate counts the gate as
+70.3 ohm against 75.1 ohm, 7 % low (before ``ML1``, ``ML2`` and ``MG``
+took the schematic's sizes, which moved the estimate to 71.1 ohm). The ``Cp`` estimate counts the gate as
 W L Cox, where ngspice gives about 14 fF less, so k and Ron are pessimistic
 by that much.
 
@@ -230,13 +242,14 @@ Quarter boost capacitor
 -----------------------
 
 The script also prints a ``CB`` of 12 units of a quarter of the area (2 by 2
-um). At ff_cold it gives k = 0.554 and a gate drive of 1.05 V, within about
-10 mV of the threshold at ``in`` = 1.8 V, so the switch barely conducts there
-and the square law reads 1835 ohm and 48.6 dB. At ss_cold and ss_hot with low
-capacitance it predicts the switch off from ``in`` = 0.9 V and 1.8 V. These
-figures only say "far over the limit", and they rest on the 25 fF allowance.
-With 16 units of 4 um or 8 units of 6 um the quarter case reads 122 and 117
-ohm and 80 and 85 dB at ff_cold, under both limits, as review finding 5
+um). At ff_cold it gives k = 0.538 and a gate drive of 1.02 V, under the
+threshold at ``in`` = 1.8 V, so the square law reads the switch off there. At
+ss_cold and ss_hot with low capacitance it predicts the switch off from
+``in`` = 0.7 V and 1.6 V. These figures only say "far over the limit", and
+they rest on the 25 fF allowance.
+With 16 units of 4 um or 8 units of 6 um the quarter case read 122 and 117
+ohm and 80 and 85 dB at ff_cold in the script's earlier form (not run again),
+under both limits, as review finding 5
 expected for the larger capacitor. The fault entries are not planted yet.
 
 Stress
@@ -264,8 +277,9 @@ that follows ``in`` over nanoseconds can follow a 100 ps step. The block
 therefore needs an input that settles before the sampling edge, which the
 datasheet must state.
 
-Results on the schematic, from ``signoff run signoff/bootswitch.toml`` (five
-corners) and ``signoff sim bench/crossings/bootswitch.toml stress
+Results on the starting schematic (before the study below changed the clock
+generator and the timing of ``hold``), from ``signoff run
+signoff/bootswitch.toml`` (five corners) and ``signoff sim bench/crossings/bootswitch.toml stress
 --schematic`` (ss at 1.89 V, "low" for low resistors and capacitors). Each
 figure is in V, and the pairs are the larger of the two sides, which agree
 within 1 mV.
@@ -375,8 +389,8 @@ within 1 mV.
      - 1.941
      - 1.843
 
-The schematic misses the specification's 1.95 V at every condition, and the
-largest pair is not in the booster. It is the inner node between the switching
+The starting schematic misses the specification's 1.95 V at every
+condition, and the largest pair is not in the booster. It is the inner node between the switching
 and the current-limiting pfet of each delay stage (``stage1_source_p``,
 ``stage2_source_p``), which falls to -5.1 to -6.3 V while ``vdd`` is still
 under the threshold of the long pfet, 48 to 71 ns into the ramp. Two such
@@ -408,11 +422,291 @@ maximum stayed at 1.905 V. The 10 ps step therefore reads low by up to about
 functions without breakpoints, because a run at 5 ps with source breakpoints
 stopped on "timestep too small" 3.22 us into the run.
 
+Stress study
+------------
+
+The study changes one mechanism at a time on the schematic with both sides,
+the block's own clock generator and 1 ohm in the supply and in the ground, and
+runs the stress bench at the five corners and at ss with 1.89 V (nine
+conditions, "low" for low resistors and capacitors). The runs are
+``signoff sim CONFIG stress --schematic`` on scratch copies of the schematic
+with a configuration of the nine conditions (the corners of the locked limits
+and of ``bench/crossings/bootswitch.toml``), at the 10 ps step. The figure is
+``vmax_v`` in V, and the last column names the largest pair at the worst
+condition from the monitor's rank lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 7 7 7 7 7 7 7 7 18
+
+   * - Design
+     - tt
+     - ss cold
+     - ss hot
+     - ff cold
+     - ff hot
+     - ss 1.89 cold
+     - ss 1.89 hot
+     - ss 1.89 cold low
+     - ss 1.89 hot low
+     - Largest pair
+   * - Starting schematic
+     - 6.796
+     - 6.333
+     - 6.284
+     - 7.311
+     - 7.266
+     - 6.567
+     - 6.780
+     - 6.567
+     - 6.777
+     - delay stage inner node, ``xsd1p1`` g-s during the supply ramp
+   * - Attempt 1
+     - 2.027
+     - 1.974
+     - 1.949
+     - 2.138
+     - 2.212
+     - 2.125
+     - 2.140
+     - 2.123
+     - 2.198
+     - ``delay3`` below ground, ``xid2p`` g-s at the first falling edge
+   * - Attempt 2
+     - 1.915
+     - 1.940
+     - 1.843
+     - 2.013
+     - 2.001
+     - 2.128
+     - 2.016
+     - 2.128
+     - 2.016
+     - series node of the hold NOR, ``xha3`` d-s at the end of the ramp
+   * - Attempt 3
+     - 1.885
+     - 1.870
+     - 1.844
+     - 1.971
+     - 1.977
+     - 1.960
+     - 1.969
+     - 1.970
+     - 1.982
+     - ``MZ`` cascode, ``xmzcn1`` g-s at turn-on
+   * - Attempt 4
+     - 1.885
+     - 1.870
+     - 1.833
+     - 1.934
+     - 1.936
+     - 1.938
+     - 1.942
+     - 1.946
+     - 1.938
+     - ``XKN1`` d-s, ``kick`` over the supply before it falls
+   * - Chosen design
+     - 1.886
+     - 1.873
+     - 1.833
+     - 1.924
+     - 1.933
+     - 1.923
+     - 1.940
+     - 1.928
+     - 1.938
+     - ``MZ`` cascode g-d at ss_hot 1.89 V, ``MC`` g-s at an input step
+
+Attempt 1 removes the floating inner nodes of the clock generator by order. In
+each current-limited delay stage the switching device moves to the rail and
+the long limiting device to the output, and in the kick NAND and the hold NOR
+the later input (``clk_delayed``) moves to the series device next to the
+output. The runaway of the inner nodes is gone, but the channel of each long
+limiting device now sits on the stage output, and its channel charge pumps
+``delay1`` and ``delay3`` 0.3 V below ground at every falling edge (2.21 V at
+ff_hot).
+
+Attempt 2 restores the order of the delay stages and instead holds each inner
+node with a 2.2 um MIM (about 11 fF) to its rail. In a scratch deck of two
+pfets on a ramped supply, 10 fF kept the node at the rail, where 1 fF still
+let it reach -1.6 V. The NAND and NOR order of attempt 1 stays. tt, ss_cold
+and ss_hot meet the limit. The rest fail at the clock edges, where the fast
+``clk`` edge couples through the series devices into ``clk_delayed`` (0.11 V
+over the supply), into ``kick_and`` through the Miller capacitance of its
+inverter, and into the series node of the hold NOR, which a floating node
+carries 0.24 V over the supply at the end of the ramp.
+
+Attempt 3 keeps attempt 2 and slows those edges: MIM plates on
+``clk_delayed`` (3 um), ``kick_nand`` (3 um), ``hold_nor`` (2.2 um), the
+NOR's series node to ``vdd`` (2.2 um) and the inner nodes of the ``hold``
+output stage (2.2 um), and the kick pull-down ``XKN1`` doubled to 0.84 um
+so that ``kick`` does not dip under ground when ``ctl`` falls through ``CK``.
+The clock generator then stays under 1.95 V at every condition (at most
+1.946 V, ``XKN1`` at ss with 1.89 V), and tt, ss_cold and ss_hot meet the
+limit with 65 to 106 mV to spare. The largest pair moves into the booster: at
+each turn-on ``bot`` floats (``hold`` has fallen, ``MB`` is not yet on) and
+dips about 85 mV below ground while the latch connects ``gate`` to ``top``,
+and the cascode node of ``MZ`` follows it, so the cascode, with its gate at
+``vdd``, sees 1.96 to 1.98 V from gate to source at ff and at ss with 1.89 V.
+``MC`` sees 1.93 to 1.94 V from the same dip on ``gate``. Ron at the five
+corners stays at 30.3 to 73.0 ohm.
+
+Attempt 4 changes the timing of ``MZ`` alone: ``hold`` becomes the inverse of
+``clk_delayed`` (both pull-down devices of the former NOR on
+``clk_delayed``, the series pull-up always on), so it falls together with
+``kick`` over its 2 ns edge instead of 2 ns after ``clk`` rises. ``MZ`` then
+still grounds ``bot`` while the latch connects ``gate`` to ``top``, and the
+cascode drops to 1.92 to 1.94 V. ``MB`` and ``MZ`` conduct from ``in`` to
+ground together for about that edge. Every condition meets the limit, with
+4 mV to spare at ss with 1.89 V, -40 C and low capacitors, where ``kick``
+rises 56 mV over the supply just before it falls (``XKN1`` drain to source).
+
+The chosen design adds 2.2 um MIM plates from ``kick_and`` and from ``kick``
+to ``vss`` to attempt 4, which slow the edge of ``kick_and`` that pushes
+``kick`` over the supply through the Miller capacitance of its driver. The
+largest pair is 1.940 V (``MZ`` cascode gate to drain at ss_hot with 1.89 V),
+10 mV under the limit, and ``MC`` sees 1.938 V from gate to source when an
+input step in hold couples ``gate`` under ground. Larger ``bot`` capacitors
+were tried in a scratch study on attempt 2's clock generator (not kept): 24
+units of 4 um cut the cascode peak by about 20 mV (1.974 to 1.953 V at
+ff_hot), and 28 units raise Ron at ss_hot with ``in`` = 1.8 V from 72 to 145
+ohm, because ``MB`` cannot lift the larger capacitor in time. They also add
+190 to 280 um2 a side that the area cannot spare, so the design keeps 16
+units.
+
+The on-resistance and start-up of the chosen design, from ``signoff sim``
+of the ``ron`` and ``startup`` benches at the five corners (schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Ron max (ohm)
+     - ``settle_cycles``
+   * - tt
+     - 43.01
+     - 2
+   * - ss_cold
+     - 39.95
+     - 2
+   * - ss_hot
+     - 73.94
+     - 2
+   * - ff_cold
+     - 30.15
+     - 2
+   * - ff_hot
+     - 49.89
+     - 2
+
+Window
+~~~~~~
+
+The chosen design was run again with the kick edge and ``CK`` each moved by
+30 % either way, at the same nine conditions. The kick edge is moved by the
+width of the final kick driver (``XKN1``, ``XKP1``, ``XKP2`` times 1/0.7 or
+1/1.3), and ``CK`` by its plate area (3.10 and 4.22 um sides). The bench
+prints the 10 to 90 % kick fall and rise of one period (``kick_fall_ps``,
+``kick_rise_ps``); the table gives the worst ``vmax_v`` over the nine
+conditions with the fall and rise at tt, and the sizing script's kick lift at
+ss_cold and its kick current ratios at ff_cold for the same change
+(``-ck-ff 21`` and ``39`` for ``CK``, the ``_edge70`` and ``_edge130`` lines
+for the edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 12 14 14 14
+
+   * - Design
+     - Worst ``vmax_v`` (V)
+     - Condition
+     - tt fall, rise (ps)
+     - Lift at ss_cold (V)
+     - Ratio off
+     - Ratio on
+   * - chosen
+     - 1.940
+     - ss_hot 1.89 V
+     - 134, 206
+     - 0.348
+     - 6.08
+     - 3.55
+   * - edge 0.7
+     - 1.940
+     - ss_hot 1.89 V
+     - 101, 143
+     - 0.348
+     - 8.69
+     - 5.07
+   * - edge 1.3
+     - 1.939
+     - ss_hot 1.89 V
+     - 174, 271
+     - 0.348
+     - 4.68
+     - 2.73
+   * - ``CK`` 0.7
+     - 2.721
+     - ss_hot 1.89 V low
+     - 130, 196
+     - 0.209
+     - 4.26
+     - 2.48
+   * - ``CK`` 1.3
+     - 1.945
+     - ff_hot, ss_hot 1.89 V low
+     - 137, 220
+     - 0.441
+     - 7.91
+     - 4.61
+
+The edge may move 30 % either way with the figure within 1 mV, and ``CK``
+may grow by 30 % with 5 mV to spare. A ``CK`` of 0.7 times fails at ss_cold
+(2.24 V), ff_hot (2.69 V) and ss with 1.89 V and low capacitors (2.52 and
+2.72 V): the kick no longer flips the latch reliably, and ``MG`` and ``ML1``
+see the domain with ``ctl`` on the wrong side. The script predicts that case,
+with the lift at 0.209 V against the plan's 0.4 V and the turn-on ratio at 2.48
+against 3. The window is therefore one-sided in ``CK``: the layout must not
+lose kick capacitance, and ``CK`` may be drawn up to 1.3 times larger. At the
+chosen ``CK`` the lift rule itself reads 0.348 V, under the plan's 0.4 V,
+although the latch flips at every condition.
+
+Across the corners the chosen design's kick falls in 91 to 216 ps and rises
+in 153 to 323 ps (ff_cold to ss_hot), so the plan's window of 100 to 200 ps
+is left at both ends without a failure.
+
+Half step and supply
+~~~~~~~~~~~~~~~~~~~~
+
+At the worst condition, ss_hot with 1.89 V, a run at half the step (5 ps,
+``edge_points`` 20) read the same ``vmax_v``, 1.9395 V, with ``ctl - bot``
+and ``gate - out`` within 1 mV. Supply and ground each go through 1 ohm in
+every run of the study.
+
+Area
+~~~~
+
+``tclsh blocks/bootswitch/sizing.tcl`` now prints the ``bot`` capacitors and
+the clock generator's plates. With ``CB`` of 12 units and ``bot`` of 16 units
+of 4 um a side, it estimates 3139 um2: the ``CB`` array 1300, the ``bot``
+capacitors 750, the switch pair 400, the floating domain 2 x 80, the clock
+generator 330 (15 MIM plates at the capm.2a pitch, about 205 um2, and its
+devices with their ring) and the kick capacitors and routing 200. The
+estimate is 139 um2 over the specification's 3000 um2, so the block does not
+fit as drawn on paper. The largest lever is the ``bot`` capacitor, which
+cannot shrink without the cascode peak rising again, and the next is the
+dummy ring of the ``CB`` array (strip dummies are already assumed).
+
 Open points
 -----------
 
-Stress is the open point of the block. The pedestal, SFDR, the supply current,
-mismatch and the area with the capacitors from ``bot`` are not measured yet,
-and each stands in the pending list. Both sides' plates (``CB`` and the
-``bot`` capacitors) come to about 960 um2, which with the dummy rings puts the
-specification's 3000 um2 at risk.
+The stress figures hold on the schematic only, with 10 mV to spare, and the
+layout's coupling is of that size, so they must be confirmed after
+extraction. ``bot`` rises slowly at ss: at ss_hot it comes within 100 mV of
+``in`` only 38 ns after the kick in a 50 ns track phase (22 ns at ss_cold,
+10 ns at ff_cold), because ``MB`` charges the 0.55 pF ``bot`` capacitor. Ron
+at the end of the track phase meets the limit (73.9 ohm), but the sampled
+value may still depend on that settling, which the ``track_hold`` bench must
+show in SFDR. The pedestal, SFDR, the supply current, mismatch and the area
+are not measured yet, and each stands in the pending list.

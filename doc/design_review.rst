@@ -14,7 +14,12 @@ The fixes are written into *localmatch-tiles architecture*, mainly in
 its sections The bootstrapped switch, Invariant checker and Benches.
 The second review found its cases by reading the plan and the
 specification, and nothing was simulated for it. Its cases are
-numbered S1 to S3. A third review examined the first landing, the
+numbered S1 to S3. The change of the booster in the stress study (``hold``
+falling together with ``kick``, and the clock generator's series and inner
+nodes) was reviewed on its own by one reviewer who had only the requirements
+and the revised plan of the booster, and who worked its cases by hand and with
+a few-device ngspice probe of one side. Its cases are numbered B1 to B3. A
+third review examined the first landing, the
 ``diffpair`` tile, from a clean clone: 24 random tiler calls taken
 through sign-off DRC and LVS, a reading of the leaves, the tiler and
 the extracted layout, and 200 mismatch samples of the extracted pair
@@ -361,7 +366,12 @@ pending list.
      - Before the corners are closed, the stress bench is run at ss and
        1.89 V at -40 and 125 C with both capacitor extremes, and the
        worst of these is kept as a checked case.
-     - Not run. Pending: release1:crossings:ss_high_vdd.
+     - The project's row ``stress_max_ss_1v89`` runs the stress bench at
+       ss_cold and ss_hot with 1.89 V in CI (1.923 and 1.940 V on the
+       schematic), and ``bench/crossings/bootswitch.toml`` adds both
+       capacitor extremes by hand (1.928 and 1.938 V with low
+       capacitors). Pending until the layout exists:
+       bootswitch:spec:stress_max_ss_1v89.
    * - S3
      - The symmetry rule compares length, area and via count on each
        layer. A shifted copy of a route passes it, although it is
@@ -377,6 +387,46 @@ pending list.
        with the other net's layer by layer (``tests/invariant_symmetry.test``,
        where a shifted copy and a moved jog fail). The block's claims
        are not built. Pending: release1:claims:matched_nets.
+   * - B1
+     - ``MB`` of 0.42/0.5 um lifts ``bot`` and its 0.55 pF capacitor far
+       slower than the plan's 1 to 3 ns. In the reviewer's probe ``bot``
+       came within 100 mV of ``in`` 14 to 25 ns after turn-on and not at all
+       at ss_hot in a 29 ns track window, where Ron read about 205 ohm.
+     - serious
+     - The fix proposed, ``MB`` of 2/0.15 um, and a middle step of 1/0.15
+       um were run and fail stress (2.083 and 2.009 V at ss_hot with 1.89 V,
+       ``ML1`` drain to source), because ``ctl`` then lags the faster
+       domain rise. ``MB`` stays. The block's own benches read ``bot``
+       within 100 mV of ``in`` 10 to 38 ns after the kick and Ron at the end
+       of track of 30.2 to 73.9 ohm, under 200 ohm; the slow settling is left
+       for the ``track_hold`` bench to judge in SFDR.
+     - ``ron`` at the five corners in sign-off. Pending:
+       bootswitch:spec:sfdr_min.
+   * - B2
+     - With ``hold`` falling together with ``kick``, ``MZ`` still does not
+       hold ``bot`` at ground, because the rising gate's charge and the
+       output's fall through the body of ``MS`` pull it down while ``MZ``
+       turns off. The probe read ``bot`` at -66 mV and 1.956 V from
+       ``vdd`` to ``bot`` on the ``MZ`` cascode at ss_hot with 1.89 V.
+     - serious
+     - Not shown by the block's schematic, whose cascode reads at most
+       1.940 V (gate to drain at ss_hot with 1.89 V) with both sides, the
+       real clock generator and the ``kick`` plates. Its fix, a stronger
+       ``MB``, fails stress (B1). The margin of 10 mV is of the size of
+       layout coupling, so the row must be confirmed after extraction.
+     - ``stress_max`` and ``stress_max_ss_1v89`` on the schematic in
+       sign-off. Pending until the layout exists: bootswitch:spec:stress_max.
+   * - B3
+     - The new timing is sensitive to skew between ``hold`` and ``kick``:
+       in the probe, ``hold`` falling 0.5 ns before ``kick`` put 1.981 V
+       on the cascode at ss_hot with 1.89 V. An input step in hold leaves
+       4 to 6 mV of margin on ``MC`` (``vdd`` to ``gate``).
+     - moderate
+     - Both phases are now derived from ``clk_delayed`` in one clock
+       generator, so their skew is set by two gate delays and the ``hold``
+       edge. The skew was not varied in the block's schematic. ``MC`` reads
+       1.938 V at the input steps in the block's runs.
+     - Not run for the skew. ``MC`` is covered by ``stress_max``.
 
 A row leaves the pending list when its test or run passes in CI, and a
 binding row that has passed once fails CI if it is missed again. A

@@ -17,7 +17,7 @@ proc run {case} {
 }
 
 proc reads {row expected} {
-    expr {abs([value [run stress_pairs] $row] - $expected) <= 0.001}
+    expr {abs([value [run stress_pairs] $row] - $expected) <= 0.001 * max(1, abs($expected))}
 }
 
 # offsets set by hand in the stand-in, different on each side
@@ -37,6 +37,11 @@ test stress-2.1 {bot - in is the largest value over the run in its own sense} -b
 test stress-2.2 {ctl - bot keeps its sign, so top - ctl and ctl - bot are not exchanged} -body {
     list [reads ctl_bot_p -0.52] [reads ctl_bot_p 0.52]
 } -result {1 0}
+
+# 10 to 90 % of the supply on a pulse with 120 ps fall and 80 ps rise
+test stress-2.3 {the kick edges read 96 ps falling and 64 ps rising} -body {
+    list [reads kick_fall 96] [reads kick_rise 64]
+} -result {1 1}
 
 test stress-3.1 {a case configuration naming a missing deck fails} -body {
     run stress_missing_deck

@@ -158,6 +158,152 @@ test sizing-25 {the run prints every figure that a bench measures} -body {
     }
 } -result {1 1 1 1 1 1 1}
 
+# new options
+test sizing-26 {a garbled kick edge fails} -body {
+    sizing -kick-edge-ps abc
+} -returnCodes error -result {sizing: -kick-edge-ps must be a positive number, not "abc"}
+
+test sizing-27 {bot capacitors of no units fail} -body {
+    sizing -bot-units 0
+} -returnCodes error -result {sizing: -bot-units must be a positive integer, not "0"}
+
+test sizing-28 {a fractional count of MG units fails} -body {
+    sizing -mg-units 1.5
+} -returnCodes error -result {sizing: -mg-units must be a positive integer, not "1.5"}
+
+test sizing-29 {a negative clock generator area fails} -body {
+    sizing -clockgen-um2 -1
+} -returnCodes error -result {sizing: -clockgen-um2 must be a number of at least 0, not "-1"}
+
+# the kit's tech file gives "spacing *mimcap *mimcap 840 touching_ok ... (capm.2a)" in a drc
+# section of scalefactor 10, with the cifoutput style drc at scalefactor 10 nanometers, so
+# 840 x 10 nm / 10 = 0.84 um
+test sizing-30 {the MIM spacing from the kit's tech file} -body {
+    sizing::mim_spacing {}
+} -result 0.84
+
+test sizing-31 {a missing tech file fails} -body {
+    sizing -tech tests/cases/sizing_no_such_tech.tech
+} -returnCodes error -result {sizing: reading the MIM spacing: tech file tests/cases/sizing_no_such_tech.tech is missing}
+
+test sizing-32 {a tech file without the MIM spacing fails} -setup {
+    set channel [open [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
+    set text [read $channel]
+    close $channel
+    set channel [file tempfile path]
+    puts $channel [regsub -all -line {^.*\(capm\.2a\).*$} $text ""]
+    close $channel
+} -body {
+    sizing::mim_spacing $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {/* gives the capm.2a spacing 0 times, not once}
+
+test sizing-33 {a file that is no tech file fails} -body {
+    sizing::mim_spacing tests/cases/sizing_fet_one_bin.spice
+} -returnCodes error -result {tests/cases/sizing_fet_one_bin.spice has no cifoutput style drc with a scalefactor in nanometers}
+
+# ute of nshort_model.44 (W 0.42 to 0.55 um, L 1 to 2 um), binunit 2, at tt:
+#   + ute = -4.486928109870582 lute = 2.326507878268359E-6
+#   + wute = 1.071488941632694E-6 pute = -5.374199383364716E-13
+# Leff = 1.2 - 2 x 0.011932 = 1.176136 um, Weff = 0.42 - 2 x 0.021859 = 0.376282 um
+# ute = -4.486928 + 1.978094 + 2.847569 - 1.214347 = -0.875612
+test sizing-34 {ute of a long narrow bin is binned} -body {
+    set constants [kit::fet_constants $nfet 0.42 1.2 tt]
+    list [dict get $constants bin] [near [dict get $constants ute] -0.875612 1e-5]
+} -result {nshort_model.44 1}
+
+# a made-up device of Weff = Leff = 1 um, Vt 0.5 V, u0 0.03 m2/Vs, Cox 8.6 mF/m2 and no mobility
+# degradation or series resistance: 0.5 x 0.03 x 0.0086 x 1 x (1.5 - 0.5)^2 = 129 uA
+set square {type 1 bin made_up vth0 0.5 delvto 0 k1 0 k3 0 lpe0 0 w0 0 kt1 0 ndep 1e17 tnom 27
+    toxe 4e-9 cox 0.0086 w 1e-6 l 1e-6 leff 1e-6 weff 1e-6 u0 0.03 ute 0 ua 0 ub 0 ua1 0 ub1 0
+    rdsw 0 rdswmin 0 prwg 0 prt 0 wr 1 rsh 0 nrs 0 nrd 0}
+
+test sizing-35 {the saturation current is the square law} -body {
+    near [sizing::saturation_current $square 27 1.5] 129e-6 1e-6
+} -result 1
+
+test sizing-36 {a holding device under its threshold carries no current} -body {
+    list [sizing::saturation_current $square 27 0.4] [sizing::kick_ratio 30e-15 1.8 150e-12 0.0]
+} -result {0.0 Inf}
+
+# the estimates at the defaults, computed once
+set estimate [sizing::estimate [sizing::options {}]]
+set output [sizing]
+
+# ctl at tt, MT counted as an nfet, from cox 8.3248 fF/um2 and cgso = cgdo 0.2449068 fF/um
+# (printed), and nshort_model.44 for ML1 and ML2 with 0.29 um of drain:
+#   + cjs = {sw_nsd_pw_cj} (1.35e-3 F/m2 at tt) cjsws = {3.67354204E-11*sw_func_nsd_pw_cj}
+#   + cjswgs = {2.38232788E-10*sw_func_nsd_pw_cj}
+# gates 3 x (8.3248 x 2 x 0.15 + 2 x 0.2449068 x 2) = 10.431202 fF
+# a drain 1.35 x 0.42 x 0.29 + 0.0367354 x (0.42 + 0.58) + 0.2382328 x 0.42 + 0.2449068 x 0.42
+# = 0.164430 + 0.036735 + 0.100058 + 0.102861 = 0.404084 fF, two of them 0.808168 fF
+# with the 5 fF allowance 16.239370 fF
+test sizing-37 {capacitance on ctl at tt against the hand value} -body {
+    near [expr {[dict get $estimate corner tt cctl] * 1e15}] 16.239370 1e-4
+} -result 1
+
+# at ss_cold, from the printed figures: CK = 30 x 40.185 / 34.445 = 34.99927 fF (the 4 um unit
+# at cap high and nom), Cctl 16.22 fF, Vt of MG 0.8201 V, vdd 1.71 V
+# 34.99927 x 1.71 / (34.99927 + 16.22) - 0.8201 = 0.348381 V
+test sizing-38 {kick lift at ss_cold against the hand value} -body {
+    near [dict get $estimate kick lift {}] 0.348381 1e-3
+} -result 1
+
+# at ff_cold, from the printed figures: CK = 30 x 29.269 / 34.445 = 25.49194 fF (cap low),
+# 25.49194 fF x 1.89 V / 150 ps = 321.198 uA over ML2 52.82 uA = 6.08100
+test sizing-39 {kick current over the current of ML2 against the hand value} -body {
+    set figure [dict get $estimate kick ratio off]
+    list [dict get $figure corner] [near [dict get $figure value] 6.08100 1e-3]
+} -result {ff_cold 1}
+
+# 16 units of 4 um: 16 x 34.445 = 551.12 fF, 16 x 29.2686 = 468.298 fF, 16 x 40.1847 = 642.955 fF
+test sizing-40 {bot capacitors at tt and the capacitor corners} -body {
+    set bot [dict get $estimate bot]
+    list [near [expr {[dict get $bot nom] * 1e15}] 551.12 1e-4] [near [expr {[dict get $bot low] * 1e15}] 468.298 1e-4] \
+        [near [expr {[dict get $bot high] * 1e15}] 642.955 1e-4]
+} -result {1 1 1}
+
+# 2 x 16 x (4 + 0.84)^2 = 749.619 um2 for the bot capacitors, and in all 1299.5 + 749.619 + 400
+# + 2 x 80 + 330 + 200 = 3139.119 um2
+test sizing-41 {bot capacitor area and the total} -body {
+    set area [dict get $estimate area]
+    list [near [dict get $area bot] 749.619 1e-5] [near [dict get $area total] 3139.119 1e-5]
+} -result {1 1}
+
+test sizing-42 {the kick lift falls with a smaller CK} -body {
+    set lift [dict get $estimate kick lift]
+    expr {[dict get $lift _ck70] < [dict get $lift {}] && [dict get $lift {}] < [dict get $lift _ck130]}
+} -result 1
+
+test sizing-43 {the kick ratio falls with a longer edge and with a smaller CK, at either edge} -body {
+    lmap holder {off on} {
+        set ratio [lmap suffix {_edge130 {} _edge70 _ck70 {} _ck130} {
+            dict get $estimate kick ratio $holder$suffix value
+        }]
+        lassign $ratio long middle short small same large
+        expr {$long < $middle && $middle < $short && $small < $same && $same < $large}
+    }
+} -result {1 1}
+
+test sizing-44 {the run prints the kick, bot capacitor and area figures} -body {
+    lmap name {cctl_ff kick_lift_ss_cold_v kick_lift_ss_cold_ck70_v kick_lift_ss_cold_ck130_v kick_ratio_off
+            kick_ratio_off_edge70 kick_ratio_off_edge130 kick_ratio_off_ck70 kick_ratio_off_ck130 kick_ratio_on
+            kick_ratio_on_edge70 kick_ratio_on_edge130 kick_ratio_on_ck70 kick_ratio_on_ck130 bot_ff bot_um2} {
+        regexp -line "^$name\\s+\[0-9.\]+\\s" $output
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test sizing-45 {limits without ss_cold fail, where the kick lift is judged} -setup {
+    set channel [file tempfile path]
+    puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27"
+    close $channel
+} -body {
+    sizing -limits $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {sizing: the sign-off corners give no ss_cold, where the kick lift is judged}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

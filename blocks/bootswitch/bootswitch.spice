@@ -1,11 +1,15 @@
 .subckt bootswitch inp inn outp outn clk vdd vss
 
 * clock delay
-* current-limited stages set the delay and the hold edges, their long devices biased from the rails
+* current-limited stages set the delay and the hold edges, their long devices biased from the rails.
+* a capacitor holds each inner node to its rail, because while vdd is still under the long
+* pfet's threshold the models drive an inner node of a few femtofarads far beyond the rails
 XSD1N1 delay1 clk stage1_source_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSD1N2 stage1_source_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
 XSD1P1 delay1 clk stage1_source_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSD1P2 stage1_source_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5
+XCS1N stage1_source_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCS1P stage1_source_p vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XCL1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XID1N delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XID1P delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -13,32 +17,48 @@ XSD2N1 delay3 delay2 stage2_source_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSD2N2 stage2_source_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
 XSD2P1 delay3 delay2 stage2_source_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSD2P2 stage2_source_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5
+XCS2N stage2_source_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCS2P stage2_source_p vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XCL2 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XID2N clk_delayed delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XID2P clk_delayed delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XCD clk_delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * kick
-XKA1 kick_nand clk kick_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XKA2 kick_stack clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* the later input drives the series device next to the output, so the series node is never
+* left floating at a rail when a gate edge arrives. the small capacitors slow the edges that
+* would otherwise push the next stage past the rails
+XKA1 kick_nand clk_delayed kick_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XKA2 kick_stack clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XKA3 kick_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XKA4 kick_nand clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XCKA kick_nand vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XKB1 kick_and kick_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XKB2 kick_and kick_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XKN1 kick kick_and vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKN1 kick kick_and vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XKP1 kick kick_and vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XKP2 kick kick_and vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XKL kick_and vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XKK kick vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * hold
-XHA1 hold_nor clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* hold is the inverse of the delayed clock, so it falls together with kick and MZ still grounds
+* bot while the latch connects gate to top. a floating bot is pulled under ground there by the
+* charge that the gate draws. the former nor keeps its net names and its series pull-up, now
+* always on
+XHA1 hold_nor clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XHA2 hold_nor clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XHA3 hold_nor clk hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XHA4 hold_stack clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XHA3 hold_nor clk_delayed hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XHA4 hold_stack vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XCHN hold_nor vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XHB1 hold_or hold_nor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XHB2 hold_or hold_nor vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XSHN1 hold hold_or hold_source_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSHN2 hold_source_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XSHP1 hold hold_or hold_source_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSHP2 hold_source_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XCSHN hold_source_n vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XCSHP hold_source_p vdd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * switch p

@@ -8,12 +8,13 @@ namespace eval ::sizing {}
 # options and their defaults
 set ::sizing::defaults {
     -ms-units 8 -ms-w 2.5 -ms-l 0.15
-    -mb 0.42/0.5 -mg 4/0.15 -mt 2/0.15 -ml1 0.42/0.5 -ml2 0.42/0.5 -mc 1/0.15
-    -cb-units 12 -cb-unit 4 -ck-ff 30 -vdd {} -f-mhz 10 -cs-pf 2
-    -wiring-ff 15 -well-ff 10 -drain-um 0.29 -clockgen-ff 50 -mc-ohm 5000
+    -mb 0.42/0.5 -mg 2/0.15 -mg-units 2 -mt 2/0.15 -ml1 0.42/1.2 -ml2 0.42/1.2 -mc 1/0.15
+    -cb-units 12 -cb-unit 4 -ck-ff 30 -kick-edge-ps 150 -bot-units 16 -bot-unit 4
+    -vdd {} -f-mhz 10 -cs-pf 2
+    -wiring-ff 15 -well-ff 10 -ctl-wiring-ff 5 -drain-um 0.29 -clockgen-ff 50 -mc-ohm 5000
     -amplitude-v 0.8 -fin-ratio 31/64 -dummies strip
-    -pair-um2 400 -domain-um2 80 -rest-um2 200
-    -models {} -fet {} -capacitors {} -limits signoff/bootswitch.limits.toml -library doc/library.rst
+    -pair-um2 400 -domain-um2 80 -clockgen-um2 330 -rest-um2 200
+    -models {} -fet {} -capacitors {} -tech {} -limits signoff/bootswitch.limits.toml -library doc/library.rst
 }
 
 proc ::sizing::options {arguments} {
@@ -27,17 +28,17 @@ proc ::sizing::options {arguments} {
         }
         dict set options $name $value
     }
-    foreach name {-ms-units -cb-units} {
+    foreach name {-ms-units -mg-units -cb-units -bot-units} {
         if {![string is entier -strict [dict get $options $name]] || [dict get $options $name] <= 0} {
             error "$name must be a positive integer, not \"[dict get $options $name]\""
         }
     }
-    foreach name {-ms-w -ms-l -cb-unit -ck-ff -f-mhz -cs-pf -drain-um -mc-ohm -amplitude-v} {
+    foreach name {-ms-w -ms-l -cb-unit -ck-ff -kick-edge-ps -bot-unit -f-mhz -cs-pf -drain-um -mc-ohm -amplitude-v} {
         if {![string is double -strict [dict get $options $name]] || [dict get $options $name] <= 0} {
             error "$name must be a positive number, not \"[dict get $options $name]\""
         }
     }
-    foreach name {-wiring-ff -well-ff -clockgen-ff -pair-um2 -domain-um2 -rest-um2} {
+    foreach name {-wiring-ff -well-ff -ctl-wiring-ff -clockgen-ff -pair-um2 -domain-um2 -clockgen-um2 -rest-um2} {
         if {![string is double -strict [dict get $options $name]] || [dict get $options $name] < 0} {
             error "$name must be a number of at least 0, not \"[dict get $options $name]\""
         }
@@ -144,8 +145,66 @@ proc ::sizing::array_area {table unit units dummies} {
     error "the size table has no $dummies array of $unit um units around $units units a group"
 }
 
+# spacing in um between MIM plates (capm.2a) in the drc section of a Magic tech file
+proc ::sizing::mim_spacing {path} {
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    }
+    if {![file isfile $path]} {
+        error "tech file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\ncifoutput\n.*?\nstyle drc\n(.*?)\nstyle } $text -> style]
+            || ![regexp -line {^\s*scalefactor\s+([0-9]+)\s+nanometers} $style -> lambda]} {
+        error "$path has no cifoutput style drc with a scalefactor in nanometers"
+    }
+    if {![regexp {\ndrc\n(.*?)\nend\n} $text -> drc]} {
+        error "$path has no drc section"
+    }
+    if {![regexp -line {^\s*scalefactor\s+([0-9]+)\s*$} $drc -> scale]} {
+        error "$path has no scalefactor in its drc section"
+    }
+    set hits [regexp -all -inline -line {^\s*spacing\s+\*mimcap\s+\*mimcap\s+([0-9]+)\s.*\(capm\.2a\)} $drc]
+    if {[llength $hits] != 2} {
+        error "$path gives the capm.2a spacing [expr {[llength $hits] / 2}] times, not once"
+    }
+    expr {[lindex $hits 1] * $lambda / double($scale) / 1000.0}
+}
+
 proc ::sizing::size {text} {
     split $text /
+}
+
+proc ::sizing::gate_load {device} {
+    kit::gate_capacitance $device
+}
+
+# a drain junction with the overlap to its own gate
+proc ::sizing::drain_load {device extension} {
+    expr {[kit::drain_capacitance $device $extension] + [dict get $device cgdo] * [dict get $device w]}
+}
+
+# saturation current in A of one finger at gate drive vgs: the square law as Vov / 2 Ron with the
+# triode resistance at the same drive, no velocity saturation, so it errs high; 0 when off
+proc ::sizing::saturation_current {constants temp vgs} {
+    set resistance [kit::channel_resistance $constants $temp $vgs]
+    if {$resistance == Inf} {
+        return 0.0
+    }
+    expr {($vgs - [kit::threshold $constants $temp]) / (2 * $resistance)}
+}
+
+proc ::sizing::kick_lift {ck cctl vdd vt} {
+    expr {$ck * $vdd / ($ck + $cctl) - $vt}
+}
+
+proc ::sizing::kick_ratio {ck vdd edge current} {
+    expr {$current > 0 ? $ck * $vdd / $edge / $current : Inf}
 }
 
 # every estimate for one design, with the model constants it used
@@ -171,6 +230,10 @@ proc ::sizing::estimate {options} {
     set extension [dict get $options -drain-um]
     set cbunit [dict get $options -cb-unit]
     set cbunits [dict get $options -cb-units]
+    set botunit [dict get $options -bot-unit]
+    set botunits [dict get $options -bot-units]
+    set mgunits [dict get $options -mg-units]
+    set ctlwiring [expr {[dict get $options -ctl-wiring-ff] * 1e-15}]
     set amplitude [dict get $options -amplitude-v]
     lassign [split [dict get $options -fin-ratio] /] numerator denominator
     set omega [expr {2 * acos(-1) * $frequency * double($numerator) / $denominator}]
@@ -186,6 +249,11 @@ proc ::sizing::estimate {options} {
             lappend corners [dict set corner crossing 1]
         }
     }
+
+    # CK follows the MIM corner like a unit of CB
+    set cb_nominal [reading "the MIM area and edge at cap nom" {
+        expr {$cbunits * [kit::mim_capacitance $cbunit $cbunit nom $capacitors $global [{*}$file parameters_cap_nom.spice]]}
+    }]
 
     # model constants at every corner
     foreach corner $corners {
@@ -206,31 +274,30 @@ proc ::sizing::estimate {options} {
                 [dict get $corner cap] $capacitors $global $cap]}]
         }
 
+        # floating-domain devices, the p-channel ones counted like nfets of their size, because
+        # the kit's pmos bins are not read here
+        foreach device {mb mg mt ml1 ml2 mc} {
+            lassign [size [dict get $options -$device]] w l
+            set $device [reading "the gate and junction constants of $device at $process" {
+                kit::fet_constants $nfet $w $l $process $fet $global $parameters
+            }]
+        }
+
         # capacitance on gate and top outside CB
         set gate [expr {$units * [kit::gate_capacitance $ms]}]
-        set floating 0.0
-        foreach {option role} {-mb gate -ml2 gate -mg drain} {
-            lassign [size [dict get $options $option]] w l
-            set device [reading "the gate and junction constants of [string range $option 1 end] at $process" {
-                kit::fet_constants $nfet $w $l $process $fet $global $parameters
-            }]
-            set floating [expr {$floating + ($role eq "gate" ? [kit::gate_capacitance $device]
-                : [kit::drain_capacitance $device $extension] + [dict get $device cgdo] * [dict get $device w])}]
-        }
-        # the p-channel gates and drains are counted like nfets of their size, because the
-        # kit's pmos bins are not read here
-        foreach {option role} {-ml1 gate -mc gate -mt drain} {
-            lassign [size [dict get $options $option]] w l
-            set device [reading "the gate and junction constants of [string range $option 1 end] at $process" {
-                kit::fet_constants $nfet $w $l $process $fet $global $parameters
-            }]
-            set floating [expr {$floating + ($role eq "gate" ? [kit::gate_capacitance $device]
-                : [kit::drain_capacitance $device $extension] + [dict get $device cgdo] * [dict get $device w])}]
-        }
+        set floating [expr {[gate_load $mb] + [gate_load $ml2] + $mgunits * [drain_load $mg $extension]
+            + [gate_load $ml1] + [gate_load $mc] + [drain_load $mt $extension]}]
         set cp [expr {$gate + $floating + $grounded}]
+
+        # capacitance on ctl outside CK
+        set ctl_gates [expr {$mgunits * [gate_load $mg] + [gate_load $mt]}]
+        set ctl_drains [expr {[drain_load $ml1 $extension] + [drain_load $ml2 $extension]}]
+        set cctl [expr {$ctl_gates + $ctl_drains + $ctlwiring}]
 
         dict set result corner $name [dict create corner $corner ms $ms cb $cb cb_quarter $quarter crossing $crossing \
             cp $cp cp_ms $gate cp_devices $floating \
+            cctl $cctl cctl_gates $ctl_gates cctl_drains $ctl_drains ck_corner [expr {$ck * $cb / $cb_nominal}] \
+            mg $mg ml1 $ml1 ml2 $ml2 \
             vt [kit::threshold $ms [dict get $corner temp]]]
     }
     dict set result grounded $grounded
@@ -247,7 +314,7 @@ proc ::sizing::estimate {options} {
             set worst 0.0
             set worst_input 0.0
             for {set step 0} {$step <= 18} {incr step} {
-                set input [expr {$step * 0.1}]
+                set input [expr {$step / 10.0}]
                 set ron [expr {[kit::channel_resistance $ms $temp [expr {$k * $vdd - $slope * $input}]] / $units}]
                 if {$ron > $worst} {
                     set worst $ron
@@ -270,7 +337,40 @@ proc ::sizing::estimate {options} {
                 loss [expr {(1 - $k) * $vdd}] ron $worst input $worst_input sfdr $sfdr centre $centre]
         }
         dict set result corner $name idd [expr {(2 * $cp + 2 * $ck + [dict get $options -clockgen-ff] * 1e-15) * $vdd * $frequency}]
+
+        # the latch device that holds ctl against the kick: ML2 with its gate at top in track, ML1
+        # with the whole vdd of CB from top to gate in hold
+        set drive [expr {[dict get $result corner $name full k] * $vdd}]
+        dict set result corner $name hold [dict create off [saturation_current $ml2 $temp $drive] off_vgs $drive \
+            on [saturation_current $ml1 $temp $vdd] on_vgs $vdd vt_mg [kit::threshold $mg $temp]]
     }
+
+    # kick lift at ss_cold, and kick current over holding current at the least corner
+    if {![dict exists $result corner ss_cold]} {
+        error "the sign-off corners give no ss_cold, where the kick lift is judged"
+    }
+    set cold [dict get $result corner ss_cold]
+    set lift {}
+    foreach {suffix scale} {"" 1.0 _ck70 0.7 _ck130 1.3} {
+        dict set lift $suffix [kick_lift [expr {$scale * [dict get $cold ck_corner]}] [dict get $cold cctl] \
+            [dict get $cold corner vdd] [dict get $cold hold vt_mg]]
+    }
+    set edge [expr {[dict get $options -kick-edge-ps] * 1e-12}]
+    set ratio {}
+    foreach holder {off on} {
+        foreach {suffix ck_scale edge_scale} {"" 1.0 1.0 _edge70 1.0 0.7 _edge130 1.0 1.3 _ck70 0.7 1.0 _ck130 1.3 1.0} {
+            set pairs {}
+            foreach name [signoff_names $result] {
+                set entry [dict get $result corner $name]
+                lappend pairs $name [kick_ratio [expr {$ck_scale * [dict get $entry ck_corner]}] [dict get $entry corner vdd] \
+                    [expr {$edge_scale * $edge}] [dict get $entry hold $holder]]
+            }
+            set at [least $pairs]
+            dict set ratio $holder$suffix [dict create corner $at value [dict get $pairs $at] \
+                ck [expr {$ck_scale * [dict get $result corner $at ck_corner]}] edge [expr {$edge_scale * $edge}]]
+        }
+    }
+    dict set result kick [dict create lift $lift ratio $ratio]
 
     # pedestal at tt with the input at 0.9 V
     set tt [dict get $result corner tt]
@@ -308,11 +408,24 @@ proc ::sizing::estimate {options} {
     dict set result startup [dict create out_tau $out_tau cb_tau $cb_tau out_cycles $out_cycles \
         cb_cycles $cb_cycles cycles [expr {max($out_cycles, $cb_cycles)}]]
 
+    # capacitors from bot to vss
+    set bot {}
+    foreach cap {nom low high} {
+        dict set bot $cap [reading "the MIM area and edge at cap $cap" {
+            expr {$botunits * [kit::mim_capacitance $botunit $botunit $cap $capacitors $global [{*}$file parameters_cap_$cap.spice]]}
+        }]
+    }
+    dict set result bot $bot
+
     # area
     set table [reading "the capacitor-array size table" {size_table [dict get $options -library]}]
     lassign [array_area $table $cbunit $cbunits [dict get $options -dummies]] array source
-    set others [expr {[dict get $options -pair-um2] + 2 * [dict get $options -domain-um2] + [dict get $options -rest-um2]}]
-    dict set result area [dict create array $array source $source total [expr {$array + $others}]]
+    set spacing [reading "the MIM spacing" {mim_spacing [dict get $options -tech]}]
+    set bot_area [expr {2 * $botunits * ($botunit + $spacing) ** 2}]
+    set others [expr {[dict get $options -pair-um2] + 2 * [dict get $options -domain-um2]
+        + [dict get $options -clockgen-um2] + [dict get $options -rest-um2]}]
+    dict set result area [dict create array $array source $source spacing $spacing bot $bot_area \
+        total [expr {$array + $bot_area + $others}]]
 
     dict set result files [dict create fet $fet global $global capacitors $capacitors]
     return $result
@@ -415,6 +528,10 @@ proc ::sizing::report {options result} {
     set worst [greatest [figures $result [signoff_names $result] full ron]]
     set entry [dict get $result corner $worst]
     line cb_ff [format %.1f [expr {[dict get $tt cb] * 1e15}]] fF "$cbunits units of $cbunit um at tt, [format %.1f [expr {[dict get $entry cb] * 1e15}]] fF at $worst"
+    set bot [dict get $result bot]
+    line bot_ff [format %.1f [expr {[dict get $bot nom] * 1e15}]] fF \
+        [format "%s units of %s um from bot to vss at tt, %.1f fF at cap low, %.1f fF at cap high" \
+        [dict get $options -bot-units] [dict get $options -bot-unit] [expr {[dict get $bot low] * 1e15}] [expr {[dict get $bot high] * 1e15}]]
     line cp_ff [format %.1f [expr {[dict get $tt cp] * 1e15}]] fF \
         [format "at tt: MS gate and overlap %.1f, MB, latch gates and drains %.1f, top well and wiring allowance %.1f" \
         [expr {[dict get $tt cp_ms] * 1e15}] [expr {[dict get $tt cp_devices] * 1e15}] [expr {[dict get $result grounded] * 1e15}]]
@@ -457,10 +574,47 @@ proc ::sizing::report {options result} {
         [format "after vdd is up: out tau %.3f ns (%s), CB tau %.2f ns through MC of %s ohm (%s)" \
         [expr {[dict get $startup out_tau] * 1e9}] [dict get $startup out_cycles] \
         [expr {[dict get $startup cb_tau] * 1e9}] [dict get $options -mc-ohm] [dict get $startup cb_cycles]]
+
+    # kick
+    line cctl_ff [format %.1f [expr {[dict get $tt cctl] * 1e15}]] fF \
+        [format "at tt: MG and MT gates and overlap %.2f, ML1 and ML2 drains and overlap %.2f, ctl wiring allowance %.1f" \
+        [expr {[dict get $tt cctl_gates] * 1e15}] [expr {[dict get $tt cctl_drains] * 1e15}] [dict get $options -ctl-wiring-ff]]
+    set kick [dict get $result kick]
+    set cold [dict get $result corner ss_cold]
+    foreach {suffix scale} {"" 1.0 _ck70 0.7 _ck130 1.3} {
+        line kick_lift_ss_cold${suffix}_v [format %.3f [dict get $kick lift $suffix]] V \
+            [format "CK vdd / (CK + Cctl) - Vt of MG: CK %.2f fF at cap %s, Cctl %.2f fF, vdd %s V, Vt %.4f V" \
+            [expr {$scale * [dict get $cold ck_corner] * 1e15}] [dict get $cold corner cap] [expr {[dict get $cold cctl] * 1e15}] \
+            [dict get $cold corner vdd] [dict get $cold hold vt_mg]]
+    }
+    foreach {holder device} {off ML2 on ML1} {
+        foreach suffix {"" _edge70 _edge130 _ck70 _ck130} {
+            set figure [dict get $kick ratio $holder$suffix]
+            set at [dict get $figure corner]
+            set entry [dict get $result corner $at]
+            set vdd [dict get $entry corner vdd]
+            set note [format "%s: CK vdd / t_edge = %.2f fF at cap %s x %s V / %.0f ps = %.1f uA over %s %.2f uA at Vgs %.3f V" \
+                $at [expr {[dict get $figure ck] * 1e15}] [dict get $entry corner cap] $vdd [expr {[dict get $figure edge] * 1e12}] \
+                [expr {[dict get $figure ck] * $vdd / [dict get $figure edge] * 1e6}] $device \
+                [expr {[dict get $entry hold $holder] * 1e6}] [dict get $entry hold ${holder}_vgs]]
+            if {$suffix eq ""} {
+                append note [expr {$holder eq "off"
+                    ? ", k vdd with its gate at top in track, square law in saturation"
+                    : ", vdd across CB in hold, as an nfet of its size, which overstates a pfet"}]
+            }
+            line kick_ratio_$holder$suffix [format %.2f [dict get $figure value]] {} $note
+        }
+    }
+
     set area [dict get $result area]
     line array_um2 [format %.0f [dict get $area array]] um2 "both CB, [dict get $area source]"
+    line bot_um2 [format %.0f [dict get $area bot]] um2 \
+        [format "2 x %s units of %s um at a pitch of the unit and the capm.2a spacing of %.2f um, unmatched" \
+        [dict get $options -bot-units] [dict get $options -bot-unit] [dict get $area spacing]]
     line area_um2 [format %.0f [dict get $area total]] um2 \
-        "with estimates: pair [dict get $options -pair-um2], domain 2 x [dict get $options -domain-um2], rest [dict get $options -rest-um2]"
+        [format "CB array %.0f, bot capacitors %.0f, with estimates: pair %s, domain 2 x %s, clock generator %s, kick capacitors and routing %s" \
+        [dict get $area array] [dict get $area bot] [dict get $options -pair-um2] [dict get $options -domain-um2] \
+        [dict get $options -clockgen-um2] [dict get $options -rest-um2]]
 
     # a quarter-area unit in the boost array
     set worst [greatest [figures $result [signoff_names $result] quarter ron]]

@@ -64,3 +64,17 @@ figure = "stress.gate_out_n_v"
 min = -10
 max = 10
 unit = "V"
+
+[[spec]]
+name = "kick_fall"
+figure = "stress.kick_fall_ps"
+min = 0
+max = 10000
+unit = "ps"
+
+[[spec]]
+name = "kick_rise"
+figure = "stress.kick_rise_ps"
+min = 0
+max = 10000
+unit = "ps"

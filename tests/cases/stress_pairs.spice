@@ -4,6 +4,8 @@
 * on the n side it rises from -0.5 V, so a magnitude would read 0.5
 * p side: bot - in 0.31 at most, ctl - bot -0.52, top - ctl 1.23, gate - out 1.44
 * n side: bot - in 0.37 at most, ctl - bot 0.58, top - ctl 1.29, gate - out 1.47
+* kick falls in 120 ps at 2360 ns and rises in 80 ps at 2400 ns, so its 10 to 90 % edges
+* are 96 and 64 ps
 .subckt bootswitch inp inn outp outn clk vdd vss
 Rp inp outp 1k
 Rn inn outn 1k
@@ -16,6 +18,7 @@ Vbotn botn inn pulse(-0.5 0.37 3500n 100p 100p 300p 10u)
 Vctln ctln botn 0.58
 Vtopn topn ctln 1.29
 Vgaten gaten outn 1.47
+Vkick kick vss pulse(1.8 0 2360n 120p 80p 39.88n 100n)
 
 * the other saved nets
 Rdelay1 delay1 vss 1meg
@@ -29,7 +32,6 @@ Rclkd clk_delayed vss 1meg
 Rkicknand kick_nand vss 1meg
 Rkickstack kick_stack vss 1meg
 Rkickand kick_and vss 1meg
-Rkick kick vss 1meg
 Rholdnor hold_nor vss 1meg
 Rholdstack hold_stack vss 1meg
 Rholdor hold_or vss 1meg
