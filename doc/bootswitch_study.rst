@@ -195,9 +195,11 @@ not a dead output that settles. The sizing script predicts one cycle after
 the supply is up, from an output time constant of 0.14 ns and a ``CB`` charge
 time constant of 2.1 ns through ``MC``.
 
-Clock generator timing from a scratch transient deck of one side at each
-corner (not in the repository; its figures are to be replaced by the stress
-bench):
+Clock generator timing of the starting schematic, from a scratch transient
+deck of one side at each corner (not in the repository). The stress study
+below changed the clock generator and made ``hold`` fall together with
+``kick``, so the last column no longer applies, and the stress bench now
+prints the kick edges of the chosen design:
 
 .. list-table::
    :header-rows: 1
