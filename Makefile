@@ -60,9 +60,12 @@ views: all
 caparray-study: all
 	tclsh bench/caparray_study.tcl
 
-# layout pictures for the manual
+# layout pictures and the track-and-hold spectrum for the manual
 pictures: all
 	klayout -zz -r doc/pictures/render.py -rd gds=build/tiles/diffpair.gds -rd png=doc/pictures/diffpair.png
+	signoff sim signoff/bootswitch.toml track_hold --schematic --corner ff_hot
+	python3 doc/pictures/fft.py build/signoff/bootswitch.sim.track_hold/spec/track_hold/ff_hot/track_hold_held.txt \
+	  doc/pictures/fft_ff_hot.png "ff_hot, schematic"
 
 clean:
 	rm -rf build

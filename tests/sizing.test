@@ -304,6 +304,43 @@ test sizing-45 {limits without ss_cold fail, where the kick lift is judged} -set
     file delete $path
 } -returnCodes error -result {sizing: the sign-off corners give no ss_cold, where the kick lift is judged}
 
+# gate-fall terms of the pedestal sigma
+# the mg pair of 2 units of 2/0.15: sw_mm_vth0 3.356 mV um times the delvto factor
+# (0.008 x 8 / 0.15 + 0.992)(0.035 x 7 / 2 + 0.965)(0.001 x 56 / 0.3 + 0.999) = 1.8293,
+# over sqrt(0.3 um2) for one unit, so 11.21 mV for a pair of two units a side
+test sizing-46 {the MG term is the split times the MG pair offset} -body {
+    set mismatch [dict get [sizing::estimate [sizing::options {-mg-split 0.01}]] mismatch]
+    list [near [expr {[dict get $mismatch mg_offset] * 1e3}] 11.21 2e-3] \
+        [near [dict get $mismatch mg] [expr {0.01 * [dict get $mismatch mg_offset]}] 1e-9]
+} -result {1 1}
+
+test sizing-47 {the sigma adds the four terms in quadrature} -body {
+    set mismatch [dict get [sizing::estimate [sizing::options {}]] mismatch]
+    dict with mismatch {}
+    near $sigma [expr {sqrt($threshold ** 2 + $boost ** 2 + $mg ** 2 + $ml2 ** 2)}] 1e-9
+} -result 1
+
+test sizing-48 {a negative split fails} -body {
+    sizing -ml2-split -1e-3
+} -returnCodes error -result {sizing: -ml2-split must be a number of at least 0, not "-1e-3"}
+
+# supply current with the clock generator's plates
+test sizing-49 {no plates and no gates leave 2 Cp + 2 CK} -body {
+    set estimate [sizing::estimate [sizing::options {-clockgen-plates {} -clockgen-ff 0}]]
+    set tt [dict get $estimate corner tt]
+    near [dict get $tt idd] [expr {(2 * [dict get $tt cp] + 2 * 30e-15) * 1.8 * 10e6}] 1e-9
+} -result 1
+
+test sizing-50 {one plate of 4 um adds its capacitance at tt times vdd f} -body {
+    set with [dict get [sizing::estimate [sizing::options {-clockgen-plates 4 -clockgen-ff 0}]] corner tt idd]
+    set without [dict get [sizing::estimate [sizing::options {-clockgen-plates {} -clockgen-ff 0}]] corner tt idd]
+    near [expr {$with - $without}] [expr {34.445e-15 * 1.8 * 10e6}] 1e-4
+} -result 1
+
+test sizing-51 {a garbled plate side fails} -body {
+    sizing -clockgen-plates {3.7 x}
+} -returnCodes error -result {sizing: -clockgen-plates must be plate sides in um, not "3.7 x"}
+
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

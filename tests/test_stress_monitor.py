@@ -10,10 +10,11 @@ SCRIPT = ROOT / "bench" / "post" / "stress.py"
 CASES = ROOT / "tests" / "cases" / "stress"
 
 
-def run(folder, schematic=None):
+def run(folder, schematic=None, windows=None):
     schematic = schematic or folder / "cells.spice"
+    extra = [] if windows is None else ["--windows", str(windows)]
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--schematic", str(schematic)],
+        [sys.executable, str(SCRIPT), "--schematic", str(schematic)] + extra,
         capture_output=True, text=True, timeout=60, cwd=ROOT,
         env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
     )
@@ -223,3 +224,124 @@ def test_missing_schematic_fails():
     code, out, err = run(CASES / "over_limit", CASES / "netlists" / "absent.spice")
     assert code != 0
     assert "absent.spice is missing" in err
+
+
+# time windows
+
+WINDOWS = CASES / "windows"
+
+WINDOW_WORST = {
+    "early": (1.5, "xdut.xc (mim) c0-c1"),
+    "middle": (1.2, "xdut.xmn (nfet) d-s"),
+    "late": (1.4, "xdut.xmp (pfet) g-s"),
+}
+
+
+def windows_file(tmp_path, text):
+    path = tmp_path / "stress.windows"
+    path.write_text(text)
+    return path
+
+
+def window_lines(stdout, names):
+    marks = tuple(f"vmax_{name}_v " for name in names)
+    marks += tuple(f"stress: vmax_{name}_v at " for name in names)
+    return [line for line in stdout.splitlines() if line.startswith(marks)]
+
+
+@pytest.mark.parametrize("cells", ["cells.spice", "reversed.spice"])
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_windows_pick_their_own_device(tmp_path, cells, order):
+    folder = run_folder(tmp_path, "windows", cells=WINDOWS / cells)
+    code, out, err = run(folder, windows=WINDOWS / f"{order}.windows")
+    assert code == 0, out + err
+    values = figures(out)
+    for name, (value, device) in WINDOW_WORST.items():
+        assert values[f"vmax_{name}_v"][0] == pytest.approx(value, abs=1e-9)
+        assert worst(out, f"vmax_{name}_v") == device
+    names = ["early", "middle", "late"]
+    expected = names if order == "forward" else names[::-1]
+    printed = [line.split()[0] for line in window_lines(out, names) if " = " in line]
+    assert printed == [f"vmax_{name}_v" for name in expected]
+
+
+@pytest.mark.parametrize("start, stop, value, device", [
+    ("3.9989", "4.5", 1.95, "xdut.xc (mim) c0-c1"),
+    ("3.999", "4.5", 1.95, "xdut.xc (mim) c0-c1"),
+    ("3.9991", "4.5", 1.45, "xdut.xmn (nfet) d-s"),
+    ("4", "4.0005", 1.45, "xdut.xmn (nfet) d-s"),
+    ("4.9995", "5", 1.7, "xdut.xmp (pfet) g-s"),
+    ("4.5", "5.0009", 1.7, "xdut.xmp (pfet) g-s"),
+    ("4.5", "5.001", 1.9, "xdut.xc (mim) c0-c1"),
+    ("4.5", "5.0011", 1.9, "xdut.xc (mim) c0-c1"),
+])
+def test_window_edges(tmp_path, start, stop, value, device):
+    windows = windows_file(tmp_path, f"edge {start} {stop}\n")
+    code, out, err = run(WINDOWS, windows=windows)
+    assert code == 0, out + err
+    assert figures(out)["vmax_edge_v"][0] == pytest.approx(value, abs=1e-9)
+    assert worst(out, "vmax_edge_v") == device
+
+
+def test_window_over_the_whole_run_matches_vmax(tmp_path):
+    code, out, err = run(WINDOWS, windows=windows_file(tmp_path, "all 0 6\n"))
+    assert code == 0, out + err
+    values = figures(out)
+    assert values["vmax_all_v"] == values["vmax_v"]
+    assert values["vmax_v"][0] == pytest.approx(1.95, abs=1e-9)
+    assert worst(out, "vmax_all_v") == worst(out, "vmax_v") == "xdut.xc (mim) c0-c1"
+
+
+@pytest.mark.parametrize("case, text, names", [
+    ("windows", "early 0.5 2.5\nmiddle 1.5 2.5\nlate 2.5 3.5\n", ["early", "middle", "late"]),
+    ("worse_first", "first 0 1.5\nsecond 1.5 3\n", ["first", "second"]),
+])
+def test_whole_run_unchanged_by_windows(tmp_path, case, text, names):
+    code, plain, err = run(CASES / case)
+    assert code == 0, plain + err
+    code, out, err = run(CASES / case, windows=windows_file(tmp_path, text))
+    assert code == 0, out + err
+    assert len(window_lines(out, names)) == 2 * len(names)
+    rest = [line for line in out.splitlines() if line not in window_lines(out, names)]
+    assert rest == plain.splitlines()
+
+
+def test_missing_windows_file_fails(tmp_path):
+    code, out, err = run(WINDOWS, windows=tmp_path / "absent.windows")
+    assert code != 0
+    assert "absent.windows is missing" in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no window"),
+    ("# none yet\n\n", "holds no window"),
+    ("early 0.5\n", "a window is 'name start stop', not 'early 0.5'"),
+    ("early 0.5 2.5 3.5\n", "a window is 'name start stop'"),
+    ("early 0.5 2.5n\n", "2.5n is not a time in ns"),
+    ("early nan 2.5\n", "nan is not a time in ns"),
+    ("early 0.5 1e999\n", "1e999 is not a time in ns"),
+    ("early 2.5 2.5\n", "window early stops at 2.5 ns, not after its start at 2.5 ns"),
+    ("early 2.5 0.5\n", "window early stops at 0.5 ns"),
+    ("early-1 0.5 2.5\n", "window name early-1 is not letters"),
+    ("früh 0.5 2.5\n", "window name früh is not letters"),
+    ("early 0.5 2.5\nearly 1 2\n", "stress.windows:2: window early is given twice"),
+    ("early 0.5 2.5\nEarly 1 2\n", "window Early is given twice"),
+    ("early -0.5 2.5\n", "window early (-0.5 to 2.5 ns) is not within the simulated 0 to 6 ns"),
+    ("late 5.5 6.5\n", "window late (5.5 to 6.5 ns) is not within"),
+    ("after 7 8\n", "window after (7 to 8 ns) is not within"),
+    ("early 0.5 2.5\ngap 4.2 4.4\n", "window gap (4.2 to 4.4 ns) holds no time point"),
+])
+def test_bad_windows_fail(tmp_path, text, message):
+    code, out, err = run(WINDOWS, windows=windows_file(tmp_path, text))
+    assert code != 0
+    assert message in err
+    assert out == ""
+
+
+def test_windows_on_time_out_of_order_fail(tmp_path):
+    folder = run_folder(tmp_path, "windows", raw=WINDOWS / "backwards.raw")
+    code, out, err = run(folder, windows=WINDOWS / "forward.windows")
+    assert code != 0
+    assert "time runs backwards at point 2" in err
+    assert out == ""

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 import warnings
 from pathlib import Path
@@ -24,6 +25,13 @@ CLASSES = {
 GROUND = {"0", "gnd"}
 
 RANKED_DEVICES = 12
+
+WINDOW_NAME = re.compile(r"[A-Za-z0-9_]+")
+WINDOW_TIME = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# a sample within 1 fs of a window edge counts as on it, because the edge in ns and the
+# time that ngspice wrote round differently (3 * 1e-9 is not 3e-9)
+EDGE_S = 1e-15
 
 
 class StressError(Exception):
@@ -317,8 +325,79 @@ def read_plot(path, head, body):
     return header.get("Plotname", ""), names, table[:, 1:]
 
 
-def worst(devices, time, voltages):
+def read_windows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"windows file {path} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StressError(f"cannot read windows file {path}: {error}")
+
+    windows = []
+    seen = set()
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 3:
+            raise StressError(f"{where}: a window is 'name start stop', not '{raw.strip()}'")
+        name, start, stop = words
+        if not WINDOW_NAME.fullmatch(name):
+            raise StressError(f"{where}: window name {name} is not letters, digits and underscores")
+        times = []
+        for word in (start, stop):
+            value = float(word) if WINDOW_TIME.fullmatch(word) else None
+            if value is None or not np.isfinite(value):
+                raise StressError(f"{where}: {word} is not a time in ns")
+            times.append(value)
+        if times[1] <= times[0]:
+            raise StressError(f"{where}: window {name} stops at {stop} ns, "
+                              f"not after its start at {start} ns")
+
+        # names that differ only in case are one figure to signoff
+        if name.lower() in seen:
+            raise StressError(f"{where}: window {name} is given twice")
+        seen.add(name.lower())
+        windows.append((name, times[0], times[1]))
+    if not windows:
+        raise StressError(f"windows file {path} holds no window")
+    return windows
+
+
+def window_spans(windows, time):
+    if not windows:
+        return []
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise StressError(f"waveform time runs backwards at point {int(backwards[0]) + 1}")
+
+    spans = []
+    for name, start, stop in windows:
+        if start * 1e-9 < time[0] - EDGE_S or stop * 1e-9 > time[-1] + EDGE_S:
+            raise StressError(f"window {name} ({start:g} to {stop:g} ns) is not within the "
+                              f"simulated {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+        first = int(np.searchsorted(time, start * 1e-9 - EDGE_S, side="left"))
+        last = int(np.searchsorted(time, stop * 1e-9 + EDGE_S, side="right"))
+        if last <= first:
+            raise StressError(f"window {name} ({start:g} to {stop:g} ns) holds no time point")
+        spans.append((name, slice(first, last)))
+    return spans
+
+
+def keep(found, figure, entry):
+    if figure not in found or entry[0] > found[figure][0]:
+        found[figure] = entry
+
+
+def largest(found):
+    return max(found.values(), key=lambda entry: entry[0]) if found else None
+
+
+def worst(devices, time, voltages, spans=()):
     found = {}
+    inside = {name: {} for name, _ in spans}
     ranked = []
     for path, device, wiring in devices:
         waves = {}
@@ -326,21 +405,23 @@ def worst(devices, time, voltages):
             if node not in voltages:
                 raise StressError(f"{path} {terminal}: node {node} is not in the waveform")
             waves[terminal] = voltages[node]
-        largest = None
+        peak = None
         for figure, pairs in CLASSES.items():
             for first, second in pairs.get(device, []):
                 swing = np.abs(waves[first] - waves[second])
                 index = int(np.argmax(swing))
                 value = float(swing[index])
-                if figure not in found or value > found[figure][0]:
-                    found[figure] = (value, path, device, f"{first}-{second}")
-                if largest is None or value > largest[0]:
-                    largest = (value, path, device, f"{first}-{second}", float(time[index]))
-        ranked.append(largest)
+                keep(found, figure, (value, path, device, f"{first}-{second}"))
+                if peak is None or value > peak[0]:
+                    peak = (value, path, device, f"{first}-{second}", float(time[index]))
+                for name, span in spans:
+                    keep(inside[name], figure,
+                         (float(np.max(swing[span])), path, device, f"{first}-{second}"))
+        ranked.append(peak)
 
     # equal values go by path, so the list does not depend on netlist order
     ranked.sort(key=lambda entry: (-entry[0], entry[1]))
-    return found, ranked[:RANKED_DEVICES]
+    return found, ranked[:RANKED_DEVICES], inside
 
 
 def main():
@@ -351,18 +432,21 @@ def main():
     parser.add_argument("--schematic", default=os.environ.get(
         "STRESS_SCHEMATIC", "blocks/bootswitch/bootswitch.spice"))
     parser.add_argument("--cell", default="bootswitch")
+    parser.add_argument("--windows")
     options = parser.parse_args()
 
     try:
         if not options.dir:
             raise StressError("no run folder (SIGNOFF_DIR is not set)")
         folder = Path(options.dir)
+        windows = [] if options.windows is None else read_windows(options.windows)
         netlist = Netlist().read(folder / options.deck, title=True)
         flat = Flattener(netlist).walk(netlist.top, "", {}, [])
         totals = count(flat.devices)
         expected = schematic_counts(options.schematic, options.cell)
         time, voltages = read_raw(folder / options.raw)
-        found, ranked = worst(flat.devices, time, voltages)
+        spans = window_spans(windows, time)
+        found, ranked, inside = worst(flat.devices, time, voltages, spans)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -373,8 +457,9 @@ def main():
           f"and {flat.skipped_diodes} junction diodes, which are not judged")
 
     # the mim plates have their own class and also count in the overall maximum
-    overall = max(found.values(), key=lambda entry: entry[0]) if found else None
-    for figure, entry in [("vmax_v", overall)] + [(name, found.get(name)) for name in CLASSES]:
+    figures = [("vmax_v", largest(found))] + [(name, found.get(name)) for name in CLASSES]
+    figures += [(f"vmax_{name}_v", largest(inside[name])) for name, _ in spans]
+    for figure, entry in figures:
         if entry is None:
             continue
         value, path, device, pair = entry

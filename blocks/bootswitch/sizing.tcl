@@ -12,6 +12,7 @@ set ::sizing::defaults {
     -cb-units 12 -cb-unit 4 -ck-ff 30 -kick-edge-ps 150 -bot-units 16 -bot-unit 4
     -vdd {} -f-mhz 10 -cs-pf 2
     -wiring-ff 15 -well-ff 10 -ctl-wiring-ff 5 -drain-um 0.29 -clockgen-ff 50 -mc-ohm 5000
+    -clockgen-plates {3.7 3.7 3 3 2.2 2.2 2.2 6.3} -mg-split 5.9e-3 -ml2-split 2.5e-3
     -amplitude-v 0.8 -fin-ratio 31/64 -dummies strip
     -pair-um2 400 -domain-um2 80 -clockgen-um2 330 -rest-um2 200
     -models {} -fet {} -capacitors {} -tech {} -limits signoff/bootswitch.limits.toml -library doc/library.rst
@@ -38,9 +39,15 @@ proc ::sizing::options {arguments} {
             error "$name must be a positive number, not \"[dict get $options $name]\""
         }
     }
-    foreach name {-wiring-ff -well-ff -ctl-wiring-ff -clockgen-ff -pair-um2 -domain-um2 -clockgen-um2 -rest-um2} {
+    foreach name {-wiring-ff -well-ff -ctl-wiring-ff -clockgen-ff -pair-um2 -domain-um2 -clockgen-um2 -rest-um2
+            -mg-split -ml2-split} {
         if {![string is double -strict [dict get $options $name]] || [dict get $options $name] < 0} {
             error "$name must be a number of at least 0, not \"[dict get $options $name]\""
+        }
+    }
+    foreach side [dict get $options -clockgen-plates] {
+        if {![string is double -strict $side] || $side <= 0} {
+            error "-clockgen-plates must be plate sides in um, not \"[dict get $options -clockgen-plates]\""
         }
     }
     if {![regexp {^[0-9]+/[1-9][0-9]*$} [dict get $options -fin-ratio]]} {
@@ -272,6 +279,10 @@ proc ::sizing::estimate {options} {
             set cb [expr {$cbunits * [kit::mim_capacitance $cbunit $cbunit [dict get $corner cap] $capacitors $global $cap]}]
             set quarter [expr {$cbunits * [kit::mim_capacitance [expr {$cbunit / 2.0}] [expr {$cbunit / 2.0}] \
                 [dict get $corner cap] $capacitors $global $cap]}]
+            set plates 0.0
+            foreach side [dict get $options -clockgen-plates] {
+                set plates [expr {$plates + [kit::mim_capacitance $side $side [dict get $corner cap] $capacitors $global $cap]}]
+            }
         }
 
         # floating-domain devices, the p-channel ones counted like nfets of their size, because
@@ -294,7 +305,7 @@ proc ::sizing::estimate {options} {
         set ctl_drains [expr {[drain_load $ml1 $extension] + [drain_load $ml2 $extension]}]
         set cctl [expr {$ctl_gates + $ctl_drains + $ctlwiring}]
 
-        dict set result corner $name [dict create corner $corner ms $ms cb $cb cb_quarter $quarter crossing $crossing \
+        dict set result corner $name [dict create corner $corner ms $ms cb $cb cb_quarter $quarter plates $plates crossing $crossing \
             cp $cp cp_ms $gate cp_devices $floating \
             cctl $cctl cctl_gates $ctl_gates cctl_drains $ctl_drains ck_corner [expr {$ck * $cb / $cb_nominal}] \
             mg $mg ml1 $ml1 ml2 $ml2 \
@@ -336,7 +347,7 @@ proc ::sizing::estimate {options} {
             dict set result corner $name $label [dict create k $k slope $slope drive [expr {$k * $vdd}] \
                 loss [expr {(1 - $k) * $vdd}] ron $worst input $worst_input sfdr $sfdr centre $centre]
         }
-        dict set result corner $name idd [expr {(2 * $cp + 2 * $ck + [dict get $options -clockgen-ff] * 1e-15) * $vdd * $frequency}]
+        dict set result corner $name idd [expr {(2 * $cp + 2 * $ck + $plates + [dict get $options -clockgen-ff] * 1e-15) * $vdd * $frequency}]
 
         # the latch device that holds ctl against the kick: ML2 with its gate at top in track, ML1
         # with the whole vdd of CB from top to gate in hold
@@ -389,14 +400,26 @@ proc ::sizing::estimate {options} {
         set coefficient [kit::mismatch_coefficient $nfet $global]
         set factor [kit::geometry_factor $nfet $msw $msl $global $fet]
         set offset [kit::pair_offset_sigma $nfet $msw $msl $units $global $fet]
+        lassign [size [dict get $options -mg]] mgw mgl
+        set mg_offset [kit::pair_offset_sigma $nfet $mgw $mgl $mgunits $global $fet]
+        lassign [size [dict get $options -ml2]] ml2w ml2l
+        set ml2_offset [kit::pair_offset_sigma $nfet $ml2w $ml2l 1 $global $fet]
         set cap [{*}$file parameters_cap_nom.spice]
         set ratio [expr {[kit::mim_ratio_sigma $cbunit $cbunit $cbunits $capacitors $global $cap] / 100}]
     }
     set k [dict get $tt full k]
     set threshold_part [expr {$channel / 2 * $offset / $cs}]
     set boost_part [expr {($channel / 2 + $overlap) * $vdd * $k * (1 - $k) * $ratio / $cs}]
+
+    # the thresholds of MG and ML2 set how fast the gate falls, and so how the channel charge
+    # of MS splits between the hold capacitor and the source. the split per volt is not derived
+    # here but taken from threshold shifts of each group in the pedestal bench at ff_cold
+    set mg_part [expr {[dict get $options -mg-split] * $mg_offset}]
+    set ml2_part [expr {[dict get $options -ml2-split] * $ml2_offset}]
+    set sigma [expr {sqrt($threshold_part ** 2 + $boost_part ** 2 + $mg_part ** 2 + $ml2_part ** 2)}]
     dict set result mismatch [dict create coefficient $coefficient factor $factor offset $offset ratio $ratio \
-        threshold $threshold_part boost $boost_part sigma [expr {hypot($threshold_part, $boost_part)}]]
+        threshold $threshold_part boost $boost_part mg_offset $mg_offset mg $mg_part \
+        ml2_offset $ml2_offset ml2 $ml2_part sigma $sigma]
 
     # time constants for start-up
     set half [expr {0.5 / $frequency}]
@@ -562,13 +585,16 @@ proc ::sizing::report {options result} {
     line pedestal_return_mv [format %.2f [expr {[dict get $result return_step] * 1e3}]] mV \
         "tt: out overlap and drain junction as gate and body return 0.9 V to ground"
     line pedestal_diff_mv [format %.4f [expr {[dict get $mismatch sigma] * 1e3}]] mV \
-        [format "sigma: threshold %.4f mV (pair %.2f mV), boost ratio %.5f mV (CB %.4f %%)" \
+        [format "sigma: threshold %.4f mV (pair %.2f mV), boost ratio %.5f mV (CB %.4f %%), MG %.4f mV and ML2 %.4f mV (pairs %.2f and %.2f mV) through the gate fall" \
         [expr {[dict get $mismatch threshold] * 1e3}] [expr {[dict get $mismatch offset] * 1e3}] \
-        [expr {[dict get $mismatch boost] * 1e3}] [expr {[dict get $mismatch ratio] * 100}]]
+        [expr {[dict get $mismatch boost] * 1e3}] [expr {[dict get $mismatch ratio] * 100}] \
+        [expr {[dict get $mismatch mg] * 1e3}] [expr {[dict get $mismatch ml2] * 1e3}] \
+        [expr {[dict get $mismatch mg_offset] * 1e3}] [expr {[dict get $mismatch ml2_offset] * 1e3}]]
     set at [greatest [figures $result [signoff_names $result] idd]]
     set idd [dict get $result corner $at idd]
     line idd_avg_ua [format %.2f [expr {$idd * 1e6}]] uA \
-        "$at: (2 Cp + 2 CK + clock generator [dict get $options -clockgen-ff] fF) vdd f"
+        [format "%s: (2 Cp + 2 CK + clock generator plates %.1f fF and gates %s fF) vdd f" $at \
+        [expr {[dict get $result corner $at plates] * 1e15}] [dict get $options -clockgen-ff]]
     set startup [dict get $result startup]
     line settle_cycles [dict get $startup cycles] cycles \
         [format "after vdd is up: out tau %.3f ns (%s), CB tau %.2f ns through MC of %s ohm (%s)" \

@@ -1,0 +1,11 @@
+include = "tests/cases/pedestal_known.toml"
+
+[library]
+cells = ["bootswitch"]
+layout = ""
+schematic = "tests/cases/pedestal_none.spice"
+
+[[bench]]
+name = "pedestal"
+deck = "bench/pedestal.sp"
+cell = "bootswitch"

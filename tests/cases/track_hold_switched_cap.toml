@@ -1,0 +1,12 @@
+include = "tests/cases/track_hold_known.toml"
+
+[library]
+cells = ["bootswitch"]
+layout = ""
+schematic = "tests/cases/track_hold_switched_cap.spice"
+
+[[bench]]
+name = "track_hold"
+deck = "bench/track_hold.sp"
+cell = "bootswitch"
+post = "python3 bench/post/track_hold.py"
