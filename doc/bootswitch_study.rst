@@ -7,9 +7,9 @@ generator drawn from ``nfet_01v8``, ``pfet_01v8`` and ``cap_mim_m3_1`` only.
 Every unit is its own instance line and no ``m=`` is written. Its topology is
 the one in *localmatch-tiles architecture*, section The bootstrapped switch,
 and its sizes start from the best set of the second and third schematic
-probes in that section. Nothing is laid out yet, so sign-off judges the
-on-resistance and start-up rows on the schematic only, as the items
-``ron_max/schematic`` and ``startup_cycles/schematic``.
+probes in that section. Nothing is laid out yet, so sign-off judges every
+row but the area on the schematic only, as items such as
+``ron_max/schematic``.
 
 Sizes
 -----
@@ -252,32 +252,37 @@ they rest on the 25 fF allowance.
 With 16 units of 4 um or 8 units of 6 um the quarter case read 122 and 117
 ohm and 80 and 85 dB at ff_cold in the script's earlier form (not run again),
 under both limits, as review finding 5
-expected for the larger capacitor. The fault entries are not planted yet.
+expected for the larger capacitor. The section Quarter boost capacitor faults
+gives the planted faults.
 
 Stress
 ------
 
 The bench ``bench/stress.sp`` runs both sides with the block's own clock
 generator and 2 pF on each output, from discharged capacitors, with the supply
-and ground each through 1 ohm. The supply ramps over the first 100 ns. Both
-inputs then ramp from 0 to 1.8 V (200 to 600 ns), ``inn`` ramps back to 0 V
-(700 to 1100 ns), a full-scale sine at 31/64 of 10 MS/s follows in antiphase
-for 16 periods (1200 to 2800 ns), and 15 input states are stepped in 100 ps,
+and ground each through 1 ohm. The supply ramps over the first 100 ns. Every
+input is driven as the section Input drive states, through 50 ohm and with
+2.5 ns ramps. Both inputs ramp from 0 to 1.8 V (200 to 600 ns), ``inn`` ramps
+back to 0 V (700 to 1100 ns), a full-scale sine at 31/64 of 10 MS/s follows in
+antiphase for 16 periods (1200 to 2800 ns), and 15 input states are stepped
 20 ns into each hold phase, so that at every turn-on an output holds the other
-rail. The largest time step is the 100 ps clock edge over ``edge_points``
-(10, so 10 ps), and a run takes about 2.5 minutes on one thread. The monitor
+rail. Full-scale antiphase steps then arrive at a list of offsets from the
+sampling edge, which the section Input steps at every phase describes. The
+largest time step is the 100 ps clock edge over ``edge_points`` (10, so 10
+ps), and a run of 6.1 us takes about 4.5 minutes on one thread. The monitor
 ``bench/post/stress.py`` reads the simulated netlist and the whole waveform. It
-counts 47 ``nfet_01v8``, 22 ``pfet_01v8`` and 61 ``cap_mim_m3_1`` instances,
-the schematic's counts, and skips the two load capacitors of the bench.
+counts 47 ``nfet_01v8``, 22 ``pfet_01v8`` and 72 ``cap_mim_m3_1`` instances,
+the schematic's counts, and skips the two load capacitors of the bench. With
+``--windows bench/stress_windows.txt`` it also prints the largest pair in each
+span between two offset steps.
 
-The steps wait 20 ns because ``hold`` grounds ``bot`` only 17.5 ns after the
-falling edge at ss_cold. A step on the falling edge itself ends before the
-switch is off (``gate`` is within 0.5 V of ``bot`` 0.25 to 0.38 ns after the
-edge), and in a run of that earlier form of the deck at tt (not kept) it put
-2.43 V from gate to source on ``MS`` and ``MB``, because no floating domain
-that follows ``in`` over nanoseconds can follow a 100 ps step. The block
-therefore needs an input that settles before the sampling edge, which the
-datasheet must state.
+The first form of the bench stepped the inputs in 100 ps, only 20 ns into
+hold, because ``hold`` grounds ``bot`` only 17.5 ns after the falling edge at
+ss_cold. In a run of that form at tt (not kept) a step on the falling edge
+itself put 2.43 V from gate to source on ``MS`` and ``MB``, because no
+floating domain that follows ``in`` over nanoseconds can follow a 100 ps step.
+The figures below, up to the section Input steps at every phase, are from
+that first form.
 
 Results on the starting schematic (before the study below changed the clock
 generator and the timing of ``hold``), from ``signoff run
@@ -700,15 +705,451 @@ fit as drawn on paper. The largest lever is the ``bot`` capacitor, which
 cannot shrink without the cascode peak rising again, and the next is the
 dummy ring of the ``CB`` array (strip dummies are already assumed).
 
+Track and hold
+--------------
+
+The bench ``bench/track_hold.sp`` loads each output with 2 pF and drives
+``inp`` and ``inn`` in antiphase about 0.9 V, 0.8 V in amplitude (1.6 Vpp on
+each side), at 31/64 of 10 MS/s, each through 50 ohm. The supply ramps over
+the first 100 ns, eight periods of the input serve as warm-up, and the run
+ends 64 clock periods later, with a largest time step of 20 ps. The deck
+writes the differential output 40 ns after each sampling edge, inside the
+hold phase, and the supply current. ``bench/post/track_hold.py`` prints
+``sfdr_db`` from a rectangular-window FFT of the 64 held values, and
+``idd_avg_ua`` from the supply current averaged over those 64 whole periods.
+ngspice's own FFT of the same values is printed beside it as
+``sfdr_spice_db`` and read the same at every corner.
+
+The post script refuses a sample count other than 64, a value read outside
+the hold phase, a tone off its coherent bin, a current window that is not a
+whole number of periods, and a missing or garbled file. Its tests feed it a
+synthetic tone with a third harmonic 70 dB down (70.0 dB), a stand-in that
+switches a known capacitor to ``vdd`` every period (C V f within 2 %) and a
+stand-in whose output differs between track and hold, which proves that the
+values are taken in hold.
+
+Results from ``signoff run signoff/bootswitch.toml`` (schematic), beside the
+sizing script's figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24 24
+
+   * - Corner
+     - ``sfdr_db``
+     - Estimate (dB)
+     - ``idd_avg_ua``
+     - Estimate (uA)
+   * - tt
+     - 93.59
+     - 115
+     - 6.78
+     - 8.66
+   * - ss_cold
+     - 92.89
+     - 115
+     - 6.69
+     - 8.85
+   * - ss_hot
+     - 91.92
+     - 115
+     - 7.41
+     - 8.85
+   * - ff_cold
+     - 94.89
+     - 115
+     - 6.49
+     - 8.46
+   * - ff_hot
+     - 91.50
+     - 115
+     - 9.90
+     - 8.46
+
+.. image:: pictures/fft_ff_hot.png
+
+The largest spur is bin 29 at every corner, the third harmonic folded about
+the sampling rate. The script's 115 dB bounds only the input dependence of
+the gate drive while tracking. The measured figure is set by the sampled
+charge instead, because a tone at bin 3, where tracking errors vanish, read
+94.7 dB at tt in a scratch run (not kept). Three more scratch runs at tt
+changed the figure by at most 0.03 dB: reltol of 1e-4 (93.62 dB), a largest
+step of 5 ps (93.61 dB) and 24 warm-up periods (93.59 dB). The picture is
+made by ``make pictures``.
+
+The supply current estimate is (2 ``Cp`` + 2 ``CK`` + the clock generator's
+plates + 50 fF of its gates) vdd f. It lies 20 to 30 % over the bench at four
+corners and 15 % under it at ff_hot, where the junctions leak. An earlier
+form of the estimate, 5.0 uA, left out the clock generator's plates, about
+250 fF in all.
+
+Pedestal
+--------
+
+The bench ``bench/pedestal.sp`` holds both inputs at 0.9 V through 50 ohm,
+with 2 pF on each output, and reads the held outputs against their sources
+40 ns after the sampling edges of cycles 3 to 6, after start-up. It prints,
+for cycle 6, the
+single-ended pedestals ``pedestal_p_mv`` and ``pedestal_n_mv``, their mean
+``pedestal_cm_mv``, and ``pedestal_diff_mv`` (held differential output minus
+input difference, signed) with its magnitude ``pedestal_diff_abs_mv``. The
+differential figures are printed only while the common pedestal lies within
+50 mV, so that a dead side cannot read as a small difference. The run uses
+reltol = 1e-5, because ngspice's default moved a sample by up to 29 uV, about
+the sigma being measured. A step of 0.02 ns moved a sample by at most 0.47
+uV. A stand-in that injects a known charge onto 2 pF reads Q / C within 2 %,
+and the sign of the figure follows the side that gets the charge.
+
+Results from ``signoff run signoff/bootswitch.toml`` (schematic; the sigma is
+over 40 fixed-seed mismatch samples), beside the sizing script's figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 18 18 18
+
+   * - Corner
+     - ``pedestal_p_mv``
+     - Estimate (mV)
+     - Sigma of ``pedestal_diff_mv``
+     - Sensitivity model (mV)
+     - Script (mV)
+   * - tt
+     - -14.32
+     - -8.2
+     - 0.0355
+     - 0.0384
+     - 0.0784
+   * - ss_cold
+     - -12.99
+     -
+     - 0.0725
+     - 0.0654
+     - 0.0784
+   * - ss_hot
+     - -13.63
+     -
+     - 0.0306
+     - 0.0307
+     - 0.0784
+   * - ff_cold
+     - -14.63
+     -
+     - 0.0817
+     - 0.0767
+     - 0.0784
+   * - ff_hot
+     - -15.08
+     -
+     - 0.0251
+     - 0.0293
+     - 0.0784
+
+Without mismatch the two sides match and ``pedestal_diff_abs_mv`` reads under
+1e-6 mV. The single-ended pedestal at tt is 1.75 times the estimate, which
+counts half the channel charge and the overlap of ``MS`` only.
+
+The script's first sigma, 0.030 mV, counted the threshold mismatch of ``MS``
+alone, and the samples reached up to 2.7 times that at ff_cold. The missing
+terms are the thresholds of ``MG`` and ``ML2``, which set how fast the gate
+falls and so how much of the channel charge goes to the output. Scratch runs
+at each corner (not kept) shifted the gate-source voltage of each group by
+5 mV either way and read the differential pedestal: ``MS`` moves it by 4.4 to
+5.5 uV per mV, ``MG`` by 0.4 to 5.9 and ``ML2`` by 0.3 to 2.5 uV per mV. These
+sensitivities with the kit's threshold mismatch of each device give the
+column "Sensitivity model", within 17 % of the samples. The script now adds
+``MG`` and ``ML2`` through the fractions ``-mg-split`` (5.9e-3) and
+``-ml2-split`` (2.5e-3) of their pair offset, the largest sensitivities
+found, and prints 0.0784 mV for every corner. That is 0.96 to 3.1 times
+the samples, within a factor of 2 at ss_cold and ff_cold, where the sigma is
+largest, and conservative at the other corners.
+
+Quarter boost capacitor faults
+------------------------------
+
+The faults ``boost_cap_quarter_ron`` and ``boost_cap_quarter_sfdr`` share
+the patch ``tests/faults/boost_cap_quarter.patch``, which replaces every unit
+of both ``CB`` arrays by a 2 by 2 um plate. signoff simulates the row named
+by each entry on the patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26
+
+   * - Corner
+     - Ron max (ohm)
+     - ``sfdr_db``
+   * - tt
+     - 60.9
+     - 88.6
+   * - ss_cold
+     - 59.2
+     - 89.8
+   * - ss_hot
+     - 200.6
+     - 77.4
+   * - ff_cold
+     - 44.0
+     - 90.2
+   * - ff_hot
+     - 72.5
+     - 75.1
+
+``boost_cap_quarter_ron`` is caught at ss_hot, by 0.6 ohm over the 200 ohm
+row, which is a thin margin. ``boost_cap_quarter_sfdr`` is not caught and
+stands in the pending list as a miss. With a quarter of ``CB`` the gate drive
+falls, but ``gate`` and ``bot`` still follow the input, so the drive stays
+nearly independent of it and SFDR falls by only 3 to 16 dB. That is the case that review finding 5 describes for a
+capacitor well above the plan's minimum, and the design is not made weaker
+to catch it. The script reads the quarter case as "off" at ff_cold. Its
+``Cp`` holds a 25 fF allowance for the ``top`` well and wiring, and the
+kit's gate capacitance in ngspice is about 14 fF lower than the script's, so
+its quarter k is too low. The figures are from ``signoff run
+signoff/bootswitch.toml --only faults`` (644 s on two cores).
+
+Input drive
+-----------
+
+Every figure of the block holds for inputs driven as follows, and every bench
+drives them so:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - source
+     - a voltage source through 50 ohm on each input
+   * - range
+     - 0 to 1.8 V
+   * - step edge
+     - full-scale steps no faster than 2 ns from 10 to 90 % (a linear
+       ramp of 2.5 ns)
+   * - keep-out
+     - no step starts within 0.5 ns after the falling edge of ``clk``
+
+The switch is off (``gate`` under ``in`` + 0.4 V) 0.39 to 0.42 ns after the
+50 % point of the falling clock edge at ff_hot, 0.50 to 0.51 ns at ff_cold,
+0.53 to 0.57 ns at tt and 0.87 to 0.93 ns at ss_cold, from a scratch reading
+of the probe waveforms described below. The keep-out is therefore no longer
+than the switch takes to turn off at every corner but ff_hot, where it is
+0.08 ns longer. A step that starts inside the turn-off moves the sample, as
+with any sampling switch. A sine at the track-and-hold bench's slope moves
+at most 12 mV through the keep-out.
+
+Input steps at every phase
+--------------------------
+
+From 4400 ns the stress bench steps the inputs in antiphase once a period,
+first up (``inp`` to 1.8 V, ``inn`` to 0 V) and a period later down, at each
+offset from the falling edge in turn: 0.5 ns (the end of the keep-out), 5 ns
+and 45 ns (early and late in hold), 50 ns (the rising edge), 52 and 60 ns
+(early in track, before and after the kick) and 90 ns and -2.5 ns (late in
+track, the second ending on the sampling edge). ``bench/stress_windows.txt``
+names the span from each step to the next, and the monitor prints its
+largest pair. The table gives the larger of the up and down spans, in V, for
+the kept schematic, from ``signoff sim signoff/bootswitch.toml stress
+--schematic`` and ``signoff sim bench/crossings/bootswitch.toml stress``
+(ss at 1.89 V, "low" for low resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - Condition
+     - 0.5
+     - 5
+     - 45
+     - 50
+     - 52
+     - 60
+     - 90
+     - -2.5
+     - Pair at the worst
+   * - tt
+     - 1.886
+     - 1.886
+     - 1.886
+     - 1.885
+     - 1.885
+     - 2.068
+     - 2.308
+     - 2.314
+     - ``MS`` g-s
+   * - ss_cold
+     - 1.914
+     - 1.873
+     - 1.873
+     - 1.873
+     - 1.873
+     - 1.874
+     - 2.117
+     - 2.123
+     - ``MS`` g-s
+   * - ss_hot
+     - 1.826
+     - 1.826
+     - 1.825
+     - 1.825
+     - 1.828
+     - 1.828
+     - 2.490
+     - 2.499
+     - ``MS`` g-s
+   * - ff_cold
+     - 1.920
+     - 1.920
+     - 1.920
+     - 1.920
+     - 1.922
+     - 2.190
+     - 2.190
+     - 2.194
+     - ``MS`` g-s
+   * - ff_hot
+     - 1.927
+     - 1.927
+     - 1.927
+     - 1.927
+     - 1.933
+     - 2.198
+     - 2.517
+     - 2.521
+     - ``MS`` g-s
+   * - ss, 1.89 V, -40 C
+     - 1.995
+     - 1.919
+     - 1.919
+     - 1.919
+     - 1.923
+     - 2.137
+     - 2.279
+     - 2.284
+     - ``MS`` g-s
+   * - ss, 1.89 V, 125 C
+     - 1.939
+     - 1.932
+     - 1.930
+     - 1.930
+     - 1.939
+     - 1.939
+     - 2.653
+     - 2.659
+     - ``MS`` g-s
+   * - ss, 1.89 V, -40 C, low
+     - 1.924
+     - 1.924
+     - 1.924
+     - 1.925
+     - 1.931
+     - 2.190
+     - 2.206
+     - 2.212
+     - ``MS`` g-s
+   * - ss, 1.89 V, 125 C, low
+     - 1.936
+     - 1.928
+     - 1.928
+     - 1.928
+     - 1.936
+     - 1.974
+     - 2.559
+     - 2.566
+     - ``MS`` g-s
+
+Steps in hold and on the rising edge meet the limit, except the step at 0.5
+ns at ss with 1.89 V and -40 C (1.995 V, ``MG`` gate to source), which
+arrives while the latch flips and pulls the floating ``bot`` down under
+``ctl``. Every step in track after the kick misses it, with up to 2.66 V
+from gate to source on ``MS`` and ``MB``. In track only ``MB`` (0.42/0.5)
+moves ``bot`` and its 0.55 pF capacitor to ``vss``, so ``bot`` lags a 2 ns
+input edge by nanoseconds. When the input falls, ``bot`` is held about a
+diode drop over it by the junctions of ``MS``, and ``gate``, which sits a
+boost voltage over ``bot``, ends 2.1 to 2.7 V over the input. The step at
+52 ns meets the limit because the switch is not on yet. The step at 60 ns
+misses it at tt, ff and ss with 1.89 V and -40 C, and meets it at ss_cold
+and ss_hot, where the kick comes later.
+
+The schematic was mended in four recorded attempts, each on a copy of it and
+not kept. Attempts 1 and 2 ran the whole bench; attempt 3's variants and
+attempt 4 first ran a shortened copy of the bench (the offsets of 60, 90,
+-2.5, 0.5 and 52 ns, 1.35 us, not kept) at tt, ss_cold, ss with 1.89 V
+(-40 C low and 125 C), ff_cold and ff_hot, which read the kept schematic's
+figures to within 3 mV at the conditions both ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - the 16 ``bot`` capacitor units from ``bot`` to ``in`` instead of
+       ``vss``, so that ``bot`` follows ``in`` through them
+     - tt only: 2.53 V (``MZ`` cascode gate to drain, 60 ns). By reasoning,
+       a rising input in early hold would also lift the floating ``bot``
+       and the gate with it, so the held output would not be isolated
+   * - 2
+     - a follower of four nfets of 1/0.15 from ``bot`` to ``in``, gate on
+       ``gate``, beside ``MB``
+     - 1.98 to 2.52 V at seven conditions: ``bot`` now rises fast at every
+       turn-on and ``ctl``, held to ``kick`` by ``CK``, lags it (``MT`` gate
+       to source 2.02 V at tt), as review case B1 found for a larger ``MB``
+   * - 3
+     - the follower's gate on a node ``follow`` charged from ``gate``
+       through a pfet of 0.42/2 into a 3 um plate to ``bot`` and discharged
+       by an nfet of 0.42/0.15 on ``ctl``, so that it turns on a few ns after
+       the kick, with ``ML2`` 0.42/0.8 so that ``ctl`` follows faster in track
+     - whole bench: 1.86 V at tt, 1.93 at ff, 1.87 at ss_hot, 2.00 at ss with
+       1.89 V and 125 C, but 2.14 V at ss_cold and 2.24 V at ss with 1.89 V,
+       -40 C and low capacitors. At ss_cold a step 0.5 ns after the edge
+       drags the domain along while the latch flips, the latch never flips
+       and the switch stays on through hold (review cases F2 and F3).
+       Variants on the probe: the charging pfet 0.42/3 or 0.42/4, ``ML2``
+       0.42/0.6, 0.42/1.0 or 0.42/1.2, two follower units, a 2.2 um plate, a
+       discharging nfet of 2/0.15. With ``ML2`` 0.42/1.2 ``ctl`` lags in track
+       (2.11 V at ss with 1.89 V and 125 C), and with ``ML2`` of 0.42/1.0 or
+       shorter the turn-off at ss_cold misses (2.06 to 2.30 V)
+   * - 4
+     - attempt 3 with ``hold`` rising on the undelayed turn-off edge (its
+       output stage driven from ``kick_nand``), as review case F1 proposes,
+       with ``ML2`` 0.42/0.8 and 0.42/1.2
+     - probe: 2.24 and 2.11 V at worst, the same as attempt 3 with the same
+       ``ML2``, so the earlier rise of ``hold`` changed none of the failing
+       cases
+
+Attempts 3 and 4 meet the limit at tt and ff and move the failure to the
+turn-off at ss, where the latch must flip while the domain follows the input.
+The follower of attempt 3 brings the worst pair at the five corners from 2.52
+to 2.14 V, but it turns a step at the end of the keep-out at ss_cold into a
+switch that stays on for a whole hold phase, which is worse than the kept
+schematic's behaviour. The schematic is therefore kept, and ``stress_max``
+and ``stress_max_ss_1v89`` stand in the pending list as missed on the
+schematic with the attempts' best figures. A mend needs a turn-off that does
+not depend on the latch flipping against a moving domain, for example a
+``gate`` discharge to ``vss`` through a cascode on the undelayed edge, which
+changes the booster's topology and with it every bench.
+
+The follower was reviewed on its own (review cases F1 to F6). Case F1 holds
+for the kept schematic as well: after the kick, ``bot`` floats until ``hold``
+grounds it, and an input falling in that time pulls the held output down
+through ``MS`` (1.78 V to 1.54 V at ss_cold in the reviewer's run). It stands
+in the pending list, because no bench judges the held value under a step in
+hold yet.
+
 Open points
 -----------
 
-The stress figures hold on the schematic only, with 10 mV to spare, and the
-layout's coupling is of that size, so they must be confirmed after
-extraction. ``bot`` rises slowly at ss: at ss_hot it comes within 100 mV of
-``in`` only 38 ns after the kick in a 50 ns track phase (22 ns at ss_cold,
-10 ns at ff_cold), because ``MB`` charges the 0.55 pF ``bot`` capacitor. Ron
-at the end of the track phase meets the limit (73.9 ohm), but the sampled
-value may still depend on that settling, which the ``track_hold`` bench must
-show in SFDR. The pedestal, SFDR, the supply current, mismatch and the area
-are not measured yet, and each stands in the pending list.
+The stress rows miss on the schematic under the stated input drive, from
+steps late in track and, at ss with 1.89 V and -40 C, from a step at the end
+of the keep-out. The four attempts above show that a mend must change how the
+switch turns off, and the next schematic change must be measured with the
+whole stress bench at the nine conditions. With steps only in hold the
+schematic met the rows with 10 mV to spare, which is of the size of the
+layout's coupling, so every stress figure must be confirmed after
+extraction. An input that falls early in hold disturbs the held output
+(review case F1), and no bench judges that yet. ``bot`` rises slowly at ss
+(within 100 mV of ``in`` 38 ns after the kick at ss_hot), and SFDR at ss_hot
+still reads 91.9 dB. The quarter-capacitor SFDR fault is a listed miss.
+The area is not measured yet.

@@ -18,7 +18,13 @@ numbered S1 to S3. The change of the booster in the stress study (``hold``
 falling together with ``kick``, and the clock generator's series and inner
 nodes) was reviewed on its own by one reviewer who had only the requirements
 and the revised plan of the booster, and who worked its cases by hand and with
-a few-device ngspice probe of one side. Its cases are numbered B1 to B3. A
+a few-device ngspice probe of one side. Its cases are numbered B1 to B3.
+The input follower that the study tried for input steps in track (attempt 3
+in its section Input steps at every phase) was reviewed in the same way by
+one reviewer who had only the requirements and the revised schematic, with
+six ngspice runs of the whole block at tt, ff and ss. Its cases are numbered
+F1 to F6. The follower was not kept, and the table says which cases hold for
+the kept schematic as well. A
 third review examined the first landing, the
 ``diffpair`` tile, from a clean clone: 24 random tiler calls taken
 through sign-off DRC and LVS, a reading of the leaves, the tiler and
@@ -427,6 +433,67 @@ pending list.
        edge. The skew was not varied in the block's schematic. ``MC`` reads
        1.938 V at the input steps in the block's runs.
      - Not run for the skew. ``MC`` is covered by ``stress_max``.
+   * - F1
+     - After the kick turns the switch off, ``bot`` floats until ``hold``
+       grounds it (3.8 ns after the clock edge at ff_cold, 5.9 ns at tt,
+       12.8 ns at ss_cold). An input that falls in that time makes ``MB``
+       a diode from ``bot`` to ``in``, and ``MS``, whose gate sits on
+       ``bot``, conducts from the held output. With a full-scale fall 0.5 ns
+       after the edge the held 1.80 V fell to 0.97 V at tt and to 0.52 V at
+       ff, 125 C and 1.71 V, and to 1.27 V with the fall at 3 ns. The kept
+       schematic does the same (1.78 V to 1.54 V at ss_cold).
+     - serious
+     - Open for the kept schematic. The reviewer proposes grounding ``bot``
+       or pulling ``gate`` to ``vss`` on the undelayed turn-off edge. An
+       attempt that made ``hold`` rise on that edge (attempt 4 in the study)
+       did not change the stress figures and was not kept.
+     - Pending: release1:review:hold_step. No bench judges the held value
+       under an input step in hold yet.
+   * - F2
+     - With the follower and ``ML2`` of 0.42/0.8, the kick lifts ``ctl``
+       only to 0.90 V over ``bot`` at ss, -40 C and 1.71 V, ``MD`` hardly
+       conducts and the follower stays on in hold. A rising input 3 ns
+       after the edge pulls the domain back on and the held 0 V becomes
+       1.77 V.
+     - serious
+     - Applies to the follower only, which was not kept. With ``ML2`` of
+       0.42/1.2 the same stimulus was clean.
+     - The study's attempt 3 records it.
+   * - F3
+     - The switch is off (``gate`` under ``in`` + 0.4 V) 0.44 ns after the
+       falling clock edge at ff_cold, 0.52 ns at tt and 0.9 to 1.5 ns at
+       ss_cold, so a step at the end of the 0.5 ns keep-out arrives while
+       the latch flips. With the follower the latch never flipped at
+       ss_cold, and the next kick put 2.05 to 2.08 V on ``MT``, ``ML1``,
+       ``MD`` and ``MG``. The kept schematic flipped at 1.46 ns, with the
+       held value 1.49 V wrong.
+     - serious
+     - The keep-out stays at 0.5 ns, which is no longer than the switch
+       takes to turn off at any corner. A step inside the turn-off moves
+       the sample by design. The stress figures at the 0.5 ns offset are
+       those of the kept schematic in the study.
+     - ``stress`` at the 0.5 ns offset. Pending: bootswitch:spec:stress_max.
+   * - F4
+     - The follower's plate and gates add about 26 fF to the top plate's
+       load and cost about 6 % of the gate drive (1.45 to 1.49 V from
+       ``gate`` to ``bot`` at ss_cold, against 1.55 to 1.58 V without).
+     - minor
+     - Applies to the follower only. Its ``ron`` run read 32.2 to 69.8 ohm.
+     - None needed.
+   * - F5
+     - The follower draws 0.28 to 0.39 mA from the input when it charges
+       ``bot`` at the start of track, a 14 to 20 mV dip at the pin that
+       settles long before the end of track.
+     - minor
+     - Applies to the follower only.
+     - None needed.
+   * - F6
+     - About 6 fC of the follower's channel charge lands on ``bot``, and
+       reaches the held node only through the junction and overlap of the
+       off switch, about 0.1 mV. Reasoned only.
+     - minor
+     - Applies to the follower only.
+     - None needed.
 
 A row leaves the pending list when its test or run passes in CI, and a
 binding row that has passed once fails CI if it is missed again. A
