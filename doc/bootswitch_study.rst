@@ -1131,10 +1131,10 @@ not depend on the latch flipping against a moving domain, for example a
 ``gate`` discharge to ``vss`` through a cascode on the undelayed edge, which
 changes the booster's topology and with it every bench.
 
-The follower was reviewed on its own (review cases F1 to F6). Case F1 holds
+The follower was examined on its own (review cases F1 to F6). Case F1 holds
 for the kept schematic as well: after the kick, ``bot`` floats until ``hold``
 grounds it, and an input falling in that time pulls the held output down
-through ``MS`` (1.78 V to 1.54 V at ss_cold in the reviewer's run). It stands
+through ``MS`` (1.78 V to 1.54 V at ss_cold in one of the review's six runs). It stands
 in the pending list, because no bench judges the held value under a step in
 hold yet.
 

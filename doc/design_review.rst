@@ -20,9 +20,9 @@ nodes) was reviewed on its own by one reviewer who had only the requirements
 and the revised plan of the booster, and who worked its cases by hand and with
 a few-device ngspice probe of one side. Its cases are numbered B1 to B3.
 The input follower that the study tried for input steps in track (attempt 3
-in its section Input steps at every phase) was reviewed in the same way by
-one reviewer who had only the requirements and the revised schematic, with
-six ngspice runs of the whole block at tt, ff and ss. Its cases are numbered
+in its section Input steps at every phase) was examined on its own, from
+the requirements and the revised schematic alone, by reading and with six
+ngspice runs of the whole block at tt, ff and ss. Its cases are numbered
 F1 to F6. The follower was not kept, and the table says which cases hold for
 the kept schematic as well. A
 third review examined the first landing, the
@@ -443,7 +443,7 @@ pending list.
        ff, 125 C and 1.71 V, and to 1.27 V with the fall at 3 ns. The kept
        schematic does the same (1.78 V to 1.54 V at ss_cold).
      - serious
-     - Open for the kept schematic. The reviewer proposes grounding ``bot``
+     - Open for the kept schematic. The review proposes grounding ``bot``
        or pulling ``gate`` to ``vss`` on the undelayed turn-off edge. An
        attempt that made ``hold`` rise on that edge (attempt 4 in the study)
        did not change the stress figures and was not kept.
