@@ -2,7 +2,7 @@
 # writes OUTDIR/CELL.txt and exits 1 when a rule fails or the cell cannot be checked
 
 set here [file dirname [file normalize [info script]]]
-foreach part {layout_text rules ring symmetry} {
+foreach part {layout_text rules ring symmetry hierarchy} {
     source [file join $here $part.tcl]
 }
 
@@ -19,7 +19,33 @@ namespace eval ::invariants {
     variable leafdir leaf
 }
 
-# flatten into the work folder, extract, and save the shapes of each claimed net
+# the layout file that magic read a cell from
+proc ::invariants::cell_file {cell} {
+    if {"available" ni [cellname list flags $cell]} {
+        error "cell $cell of the hierarchy could not be read from [cellname list filepath $cell]"
+    }
+    set path [cellname list filepath $cell]
+    if {[file extension $path] ne ".mag"} {
+        append path .mag
+    }
+    return $path
+}
+
+# every net named by a match or self claim
+proc ::invariants::claimed_nets {claims} {
+    set nets {}
+    foreach kind {match self} {
+        if {[dict exists $claims $kind]} {
+            foreach claim [dict get $claims $kind] {
+                lappend nets {*}[split [lindex $claim 0] :]
+            }
+        }
+    }
+    lsort -unique $nets
+}
+
+# find the tiles, flatten into the work folder, extract, and save the shapes of
+# each claimed net of every tile
 proc ::invariants::magic_stage {path work} {
     variable leafdir
     set cell [file rootname [file tail $path]]
@@ -35,6 +61,12 @@ proc ::invariants::magic_stage {path work} {
         load $leaf
     }
     load $path
+
+    # magic reads a subcell only when it is expanded, and leaves a missing one empty
+    select top cell
+    expand
+    set tiles [tiles $cell ::invariants::cell_file]
+
     flatten ${cell}_flat
     load ${cell}_flat
     file mkdir $work
@@ -45,25 +77,20 @@ proc ::invariants::magic_stage {path work} {
     cd $back
 
     set flat [read_mag [file join $work ${cell}_flat.mag]]
-    set nets {}
-    set claims [claims [dict get $flat labels]]
-    foreach kind {match self} {
-        if {![dict exists $claims $kind]} {
-            continue
+    set index 0
+    set tiles [lmap tile $tiles {
+        set nets {}
+        foreach net [claimed_nets [dict get $tile claims]] {
+            dict set nets $net [net_shapes ${cell}_flat [dict get $tile labels] $net $work $index]
         }
-        foreach claim [dict get $claims $kind] {
-            foreach net [split [lindex $claim 0] :] {
-                if {![dict exists $nets $net]} {
-                    dict set nets $net [net_shapes ${cell}_flat [dict get $flat labels] $net $work]
-                }
-            }
-        }
-    }
-    list $flat [read_ext [file join $work ${cell}_flat.ext]] $nets
+        incr index
+        dict set tile nets $nets
+    }]
+    list $flat [read_ext [file join $work ${cell}_flat.ext]] $tiles
 }
 
-# magic's findlabel needs a window, so the box is set on the label that was read
-proc ::invariants::net_shapes {cell labels net work} {
+# magic's findlabel needs a window, so the box is set on the label of the tile
+proc ::invariants::net_shapes {cell labels net work index} {
     set found [lsearch -inline -index 5 -exact $labels $net]
     if {$found eq ""} {
         error "claimed net $net has no label in $cell"
@@ -78,17 +105,75 @@ proc ::invariants::net_shapes {cell labels net work} {
     set back [pwd]
     cd $work
     cellname timestamp __SELECT__ 0
-    select save ${cell}_$net
+    select save ${cell}_${index}_$net
     cd $back
-    dict get [read_mag [file join $work ${cell}_$net.mag]] layers
+    dict get [read_mag [file join $work ${cell}_${index}_$net.mag]] layers
 }
 
-# every rule of the claimed class on the read layout: {verdicts lines}
-proc ::invariants::check_cell {flat extraction nets} {
+# every rule of each tile found in the cell, then the ring that a cell without a
+# class of its own draws around its tiles: {verdicts lines}
+proc ::invariants::check_cell {flat extraction tiles} {
+    set top [lindex $tiles 0]
+    set inner [lrange $tiles 1 end]
+    set classed [dict exists [dict get $top claims] class]
+    if {!$classed && [llength $inner] == 0} {
+        error "the cell holds no class claim"
+    }
+    set layers [dict get $flat layers]
+    set placed [place_devices $extraction $layers]
+    if {$classed} {
+        lassign [check_tile [dict get $top claims] $layers $placed [dict get $top nets]] verdicts lines
+    } else {
+        lassign [outer_ring $layers $placed $top $inner] verdicts lines
+    }
+
+    foreach tile $inner {
+        set path [dict get $tile path]
+        set box [dict get $tile boundary]
+        lassign $box bx1 by1 bx2 by2
+        set inside [lmap device $placed {
+            lassign [dict get $device rect] x1 y1 x2 y2
+            if {$x1 < $bx1 || $y1 < $by1 || $x2 > $bx2 || $y2 > $by2} {
+                continue
+            }
+            set device
+        }]
+        set nets [dict map {net shapes} [dict get $tile nets] {layers_within $shapes $box}]
+        lassign [check_tile [dict get $tile claims] [layers_within $layers $box] $inside $nets] tile_verdicts tile_lines
+        lappend lines "" "tile $path ([dict get $tile cell]) in [join [lmap value $box {um $value}] { }] um, [lindex $tile_lines 0]"
+        lappend lines {*}[lrange $tile_lines 1 end]
+        dict for {rule verdict} $tile_verdicts {
+            dict set verdicts "$path $rule" $verdict
+        }
+    }
+    list $verdicts $lines
+}
+
+# a cell without a class of its own: the ring it draws must enclose every device of its
+# tiles without the help of their own rings
+proc ::invariants::outer_ring {layers devices top tiles} {
+    set count [llength $tiles]
+    set lines [list "cell without a class of its own, holding $count [expr {$count == 1 ? "tile" : "tiles"}]"]
+    set claims [dict get $top claims]
+    if {![dict exists $claims ring]} {
+        lappend lines "" "rule ring: not applicable, the cell draws no ring of its own"
+        return [list {ring n/a} $lines]
+    }
+    set type [lindex [dict get $claims ring] 0 0]
+    foreach tile $tiles {
+        set layers [layers_within $layers [dict get $tile boundary] cut_out]
+    }
+    set gates [lmap device $devices {list [dict get $device type] {*}[dict get $device rect]}]
+    set result [ring_check $layers $gates $type]
+    set verdict [expr {[dict get $result verdict] eq "closed" ? "pass" : "fail"}]
+    lappend lines "" "rule ring: $verdict" "  the cell's own ring, with every tile's area left out: [dict get $result text]"
+    list [dict create ring $verdict] $lines
+}
+
+# every rule of the claimed class on one tile's devices and layers: {verdicts lines}
+proc ::invariants::check_tile {claims layers placed nets} {
     variable applies
     variable not_applicable
-    set layers [dict get $flat layers]
-    set claims [claims [dict get $flat labels]]
     if {![dict exists $claims class]} {
         error "the cell holds no class claim"
     }
@@ -106,7 +191,7 @@ proc ::invariants::check_cell {flat extraction nets} {
         error "no rules are known for class $class"
     }
 
-    set devices [mark_devices [place_devices $extraction $layers] $claims]
+    set devices [mark_devices $placed $claims]
     if {[llength $devices] == 0} {
         error "the cell holds no device"
     }
@@ -205,8 +290,8 @@ set outdir [lindex $argv end]
 set cell [file rootname [file tail $path]]
 set status 1
 if {[catch {
-    lassign [::invariants::magic_stage $path [file join $outdir work $cell]] flat extraction nets
-    lassign [::invariants::check_cell $flat $extraction $nets] verdicts lines
+    lassign [::invariants::magic_stage $path [file join $outdir work $cell]] flat extraction tiles
+    lassign [::invariants::check_cell $flat $extraction $tiles] verdicts lines
     set failed [dict keys [dict filter $verdicts value fail]]
     lappend lines "" "verdict: [expr {[llength $failed] ? "FAIL, [join $failed {, }]" : "pass"}]"
     set status [expr {[llength $failed] > 0}]

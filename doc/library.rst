@@ -113,6 +113,12 @@ reads ``leaf/``. Magic only warns when a cell would contain itself, so
 ``make`` searches each tile's Magic log for a circular structure, fails the
 tile when it finds one and removes the views written for it.
 
+Magic reads the path of an instance from the folder of the file that holds
+it, so the tiler rewrites every path of a saved tile from that folder. A tile
+in ``build/tiles`` names its leaves as ``../../leaf``, and a built tile that it
+holds, which lies beside it, with no path. A saved tile therefore opens in
+Magic from any working folder.
+
 Pair
 ~~~~
 
@@ -478,7 +484,8 @@ which rules apply and which nets are meant to match.
    * - ``lmt:match:da:db``
      - a matched net pair
    * - ``lmt:ring:p``
-     - ring type
+     - ring type, and on a cell that holds tiles the claim that it draws a
+       ring of its own
    * - ``lmt:class:abut``, ``lmt:cell:diffpair``
      - an array of abutted tiles and the tile it repeats
 
@@ -551,7 +558,7 @@ two values.
 
 A rule that does not apply to the class is named as not applicable with its
 reason. An array of abutted tiles has none of its own, because each tile in it
-is checked as its own tile. The checker fails, with the reason in place of
+is checked in place as described below. The checker fails, with the reason in place of
 the rules, on a layout it cannot read, a device that lies in no gate shape, a
 claimed net without a label, a missing class claim, a class without rules
 and a unit on a centre line.
@@ -577,6 +584,35 @@ of the units' plates, and the ring rule floods to the capacitors as it does
 to gates, where a capacitor needs a p ring. The symmetry rule counts the
 ``mimcapcontact`` areas like vias. A caparray claim on a cell without a
 capacitor fails.
+
+Tiles in a hierarchy
+~~~~~~~~~~~~~~~~~~~~
+
+A cell can hold built tiles, as a ring drawn by ``tile ring`` around a tile
+and an abutted array do, and as a block will. The checker follows the ``use``
+lines of the cell down through its hierarchy, reading each layout from the
+file that Magic loaded, and composes the transforms of the instances. Every
+instance whose own layout holds a class claim is a tile. Its claims and its
+boundary (``FIXED_BBOX``) are moved into the frame of the top cell, and its
+rules are applied to the devices whose gates lie inside that boundary and to
+the flat layers clipped to it, so that whatever the cell around it draws over
+the tile is measured too. Its claimed nets are selected in the flat cell from
+its own port labels and clipped in the same way. The report gives each tile
+under its instance path (``diffpair_abut_0/diffpair_1``) with its boundary in
+um, and a failed rule is named by the path and the rule.
+
+A cell without a class claim of its own is judged by its tiles and by its own
+ring. When it claims a ring (``lmt:ring:p``, as ``tile ring`` writes), the ring
+rule is run on its tap shapes with the area of every tile left out, so the
+outer ring must close without the help of the tiles' own rings, and every
+device of the cell must lie inside it. A cell that draws no ring of its own
+names that rule as not applicable. A cell with neither a class claim nor a
+tile fails. A subcell that Magic cannot find fails the check, because its area
+would otherwise be flattened as empty, and so do an arrayed instance, an
+instance without a transform and a tile below the top without a boundary.
+
+Faults
+~~~~~~
 
 Two faults of the specification are planted in every sign-off run. In
 ``removed_dummy`` the script ``tests/faults/remove_dummy.tcl`` deletes the

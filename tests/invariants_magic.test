@@ -87,10 +87,12 @@ test invariants-magic-8 {a garbled layout fails} -body {
     list $code [lindex [split $text \n] 1]
 } -match glob -result {1 {error: *"0 0 90" is not a rectangle}}
 
-test invariants-magic-9 {an array of abutted tiles names every rule as not applicable} -body {
+test invariants-magic-9 {an array of abutted tiles has no rule of its own, and each of its tiles passes every rule} -body {
     lassign [check build/tiles/diffpair_abut.mag] code text
-    list $code [llength [regexp -all -inline -line {^rule \S+ not applicable, an array of abutted tiles} $text]]
-} -result {0 4}
+    list $code [llength [regexp -all -inline -line {^rule \S+ not applicable, an array of abutted tiles} $text]] \
+        [regexp -all -inline -line {^tile diffpair_[0-3] \(diffpair\)} $text] \
+        [llength [regexp -all -inline -line {^rule \S+ pass$} $text]]
+} -result {0 4 {{tile diffpair_0 (diffpair)} {tile diffpair_1 (diffpair)} {tile diffpair_2 (diffpair)} {tile diffpair_3 (diffpair)}} 16}
 
 # pfet side
 test invariants-magic-10 {the built pfet pair passes every rule} -body {

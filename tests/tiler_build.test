@@ -116,7 +116,17 @@ test tiler-build-16 {a caller's leaf folder is the one the layout uses} -setup {
     list $code $files [lsort -unique [lmap line $folders {lindex $line end}]]
 } -cleanup {
     unset env(TILE_LEAFDIR)
-} -result [list 0 {pair_leafdir.gds pair_leafdir.lef pair_leafdir.mag pair_leafdir.rules.txt pair_leafdir.spice} [list [file normalize [file join $scratch leafcopy]]]]
+} -result {0 {pair_leafdir.gds pair_leafdir.lef pair_leafdir.mag pair_leafdir.rules.txt pair_leafdir.spice} ../leafcopy}
+
+# magic reads the path of an instance from the folder of the file that holds it
+test tiler-build-16.1 {a built tile names its leaves and the tiles it holds from its own folder} -body {
+    lmap tile {diffpair diffpair_abut} {
+        set channel [open build/tiles/$tile.mag]
+        set text [read $channel]
+        close $channel
+        lsort -unique [lmap line [regexp -all -inline -line {^use .*$} $text] {lrange $line 3 end}]
+    }
+} -result {{{} ../../leaf} {{}}}
 
 test tiler-build-21 {a pair named after a kit cell on magic's search path is refused} -body {
     build name_kit

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use child  child_0
+array 0 1 40 0 0 20
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 40 20
+<< end >>

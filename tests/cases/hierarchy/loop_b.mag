@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use loop_a  loop_a_0
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 8 8
+<< end >>
