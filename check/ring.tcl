@@ -15,14 +15,6 @@ namespace eval ::invariants {
         p {psubdiff psubdiffcont}
         n {nsubdiff nsubdiffcont}
     }
-
-    # Samples sit at cell centres and a rectangle holds the centres in [x1, x2), so a
-    # gap at least one pitch (0.05 um) wide holds a full column of free samples at any
-    # alignment. A narrower gap is seen only when a centre falls inside it. The 0.27 um
-    # tap spacing (difftap.3) is over five pitches, so every legal cut is found, and a
-    # 40 um block stays at 640,000 samples.
-    variable raster 10
-    variable unit_um 0.005
 }
 
 proc ::invariants::ring_type_for {device} {
@@ -51,26 +43,20 @@ proc ::invariants::rectangle {rect what} {
     list $x1 $y1 $x2 $y2
 }
 
-# first and last raster index whose sample centre lies in [low, high), which is
-# empty for a shape thinner than the pitch unless a middle sample is asked for
-proc ::invariants::sample_span {low high origin {middle 0}} {
-    variable raster
-    set half [expr {$raster / 2}]
-    set first [expr {($low - $origin - $half + $raster - 1) / $raster}]
-    set last [expr {($high - $origin - $half + $raster - 1) / $raster - 1}]
-    if {$middle && $first > $last} {
-        # too thin to hold a centre, so the sample of its middle stands for it
-        set first [expr {(($low + $high) / 2 - $origin) / $raster}]
-        set last $first
-    }
-    list $first $last
+proc ::invariants::ring_check {shapes devices type} {
+    set inputs [ring_inputs $shapes $devices $type]
+    set gates [dict get $inputs gates]
+    set plane [ring_grid [dict get $inputs taps] $gates]
+    lassign [ring_flood [dict get $plane grid] [dict get $plane width]] grid mask
+    dict set plane grid $grid
+    set reached [ring_reached $plane $gates]
+    ring_verdict $type [dict get $inputs bits] $mask $reached [llength $gates] \
+        [dict get $plane cells]
 }
 
-proc ::invariants::ring_check {shapes devices type} {
+# tap rectangles tagged with the bits of their ring types, and the gates
+proc ::invariants::ring_inputs {shapes devices type} {
     variable ring_taps
-    variable raster
-    variable unit_um
-
     if {![dict exists $ring_taps $type]} {
         error "ring type \"$type\" is not one of [join [dict keys $ring_taps] {, }]"
     }
@@ -86,9 +72,8 @@ proc ::invariants::ring_check {shapes devices type} {
         set bit [expr {$bit * 2}]
     }
 
-    # taps and bounding box
+    # every rectangle is read, so a garbled shape on any layer fails
     set taps {}
-    set left {}
     dict for {layer rects} $shapes {
         if {![string is list $rects]} {
             error "layer $layer does not hold a list of rectangles"
@@ -100,16 +85,9 @@ proc ::invariants::ring_check {shapes devices type} {
             }
         }
         foreach rect $rects {
-            lassign [rectangle $rect "$layer rectangle"] x1 y1 x2 y2
-            if {$left eq ""} {
-                lassign [list $x1 $y1 $x2 $y2] left bottom right top
-            }
-            set left [expr {min($left, $x1)}]
-            set bottom [expr {min($bottom, $y1)}]
-            set right [expr {max($right, $x2)}]
-            set top [expr {max($top, $y2)}]
+            set rect [rectangle $rect "$layer rectangle"]
             if {$layer_bits} {
-                lappend taps [list $layer_bits $x1 $y1 $x2 $y2]
+                lappend taps [list $layer_bits {*}$rect]
             }
         }
     }
@@ -118,7 +96,7 @@ proc ::invariants::ring_check {shapes devices type} {
         error "no tap shape on any of [join $names {, }], so no ring can be judged"
     }
 
-    # devices
+    # gates
     if {![string is list $devices] || [llength $devices] == 0} {
         error "no device to enclose"
     }
@@ -129,36 +107,34 @@ proc ::invariants::ring_check {shapes devices type} {
         }
         set kind [lindex $device 0]
         ring_type_for $kind
-        lassign [rectangle [lrange $device 1 end] "$kind gate"] x1 y1 x2 y2
-        lappend gates [list $x1 $y1 $x2 $y2]
-        set left [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]
-        set top [expr {max($top, $y2)}]
+        lappend gates [rectangle [lrange $device 1 end] "$kind gate"]
     }
+    dict create bits $bits taps $taps gates $gates
+}
 
-    # raster two steps larger than the box on each side
-    set x0 [expr {$left - 2 * $raster}]
-    set y0 [expr {$bottom - 2 * $raster}]
-    set width [expr {($right + 2 * $raster - $x0 + $raster - 1) / $raster}]
-    set height [expr {($top + 2 * $raster - $y0 + $raster - 1) / $raster}]
-    set grid [lrepeat [expr {$width * $height}] 0]
-
-    # taps block their samples
+# The cell edges are the distinct edges of every tap, so each cell lies wholly
+# inside or outside each tap, and a gap of one internal unit is a column of free
+# cells. A free frame one unit wide surrounds the taps and gates, and a wall of
+# cells (-2) around that spares the flood a bounds check.
+proc ::invariants::ring_grid {taps gates} {
+    set xs {}
+    set ys {}
     foreach tap $taps {
         lassign $tap tap_bits x1 y1 x2 y2
-        lassign [sample_span $x1 $x2 $x0] c1 c2
-        lassign [sample_span $y1 $y2 $y0] r1 r2
-        for {set r $r1} {$r <= $r2} {incr r} {
-            set base [expr {$r * $width}]
-            for {set i [expr {$base + $c1}]} {$i <= $base + $c2} {incr i} {
-                lset grid $i [expr {[lindex $grid $i] | $tap_bits}]
-            }
-        }
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
     }
+    set left [tcl::mathfunc::min {*}$xs {*}[lmap gate $gates {lindex $gate 0}]]
+    set bottom [tcl::mathfunc::min {*}$ys {*}[lmap gate $gates {lindex $gate 1}]]
+    set right [tcl::mathfunc::max {*}$xs {*}[lmap gate $gates {lindex $gate 2}]]
+    set top [tcl::mathfunc::max {*}$ys {*}[lmap gate $gates {lindex $gate 3}]]
+    set xs [lsort -integer -unique [list [expr {$left - 1}] {*}$xs [expr {$right + 1}]]]
+    set ys [lsort -integer -unique [list [expr {$bottom - 1}] {*}$ys [expr {$top + 1}]]]
 
-    # the outermost frame is a wall (-2), so neighbours need no bounds check, and
-    # the free frame just inside it seeds the flood (-1)
+    # column c spans xs(c-1) to xs(c), and likewise row r
+    set width [expr {[llength $xs] + 1}]
+    set height [expr {[llength $ys] + 1}]
+    set grid [lrepeat [expr {$width * $height}] 0]
     set last_row [expr {($height - 1) * $width}]
     for {set c 0} {$c < $width} {incr c} {
         lset grid $c -2
@@ -168,23 +144,40 @@ proc ::invariants::ring_check {shapes devices type} {
         lset grid [expr {$r * $width}] -2
         lset grid [expr {$r * $width + $width - 1}] -2
     }
-    set queue {}
-    foreach {r1 r2 c1 c2} [list 1 1 1 [expr {$width - 2}] \
-            [expr {$height - 2}] [expr {$height - 2}] 1 [expr {$width - 2}] \
-            2 [expr {$height - 3}] 1 1 \
-            2 [expr {$height - 3}] [expr {$width - 2}] [expr {$width - 2}]] {
+    set plane [dict create xs $xs ys $ys width $width \
+        cells [expr {([llength $xs] - 1) * ([llength $ys] - 1)}]]
+
+    # taps mark their cells with their bits
+    foreach tap $taps {
+        lassign $tap tap_bits x1 y1 x2 y2
+        lassign [cell_span $plane $x1 $y1 $x2 $y2] c1 r1 c2 r2
         for {set r $r1} {$r <= $r2} {incr r} {
-            for {set c $c1} {$c <= $c2} {incr c} {
-                set i [expr {$r * $width + $c}]
-                if {[lindex $grid $i] == 0} {
-                    lset grid $i -1
-                    lappend queue $i
-                }
+            set base [expr {$r * $width}]
+            for {set i [expr {$base + $c1}]} {$i <= $base + $c2} {incr i} {
+                lset grid $i [expr {[lindex $grid $i] | $tap_bits}]
             }
         }
     }
+    dict set plane grid $grid
+}
 
-    # 4-connected flood; taps met on the way add their bits to the mask
+# first and last column and row of the cells that share area with a rectangle,
+# found from the cells holding its lower left and upper right unit squares
+proc ::invariants::cell_span {plane x1 y1 x2 y2} {
+    set xs [dict get $plane xs]
+    set ys [dict get $plane ys]
+    list [expr {[lsearch -sorted -integer -bisect $xs $x1] + 1}] \
+         [expr {[lsearch -sorted -integer -bisect $ys $y1] + 1}] \
+         [expr {[lsearch -sorted -integer -bisect $xs [expr {$x2 - 1}]] + 1}] \
+         [expr {[lsearch -sorted -integer -bisect $ys [expr {$y2 - 1}]] + 1}]
+}
+
+# 4-connected flood from the frame: free cells met become -1, and taps met add
+# their bits to the mask; {grid mask}
+proc ::invariants::ring_flood {grid width} {
+    set start [expr {$width + 1}]
+    lset grid $start -1
+    set queue [list $start]
     set mask 0
     set head 0
     while {$head < [llength $queue]} {
@@ -200,14 +193,19 @@ proc ::invariants::ring_check {shapes devices type} {
             }
         }
     }
+    list $grid $mask
+}
 
-    # devices with a flooded sample
+# Gates draw no cell edges, so a gate is reached when a flooded cell shares area
+# with it. Cells are wholly free or wholly tap, so such a cell holds a free point of
+# the gate joined to the outside, and a gate wholly under tap is not reached.
+proc ::invariants::ring_reached {plane gates} {
+    set grid [dict get $plane grid]
+    set width [dict get $plane width]
     set reached {}
     set index 0
     foreach gate $gates {
-        lassign $gate x1 y1 x2 y2
-        lassign [sample_span $x1 $x2 $x0 1] c1 c2
-        lassign [sample_span $y1 $y2 $y0 1] r1 r2
+        lassign [cell_span $plane {*}$gate] c1 r1 c2 r2
         set hit 0
         for {set r $r1} {$r <= $r2 && !$hit} {incr r} {
             set base [expr {$r * $width}]
@@ -223,7 +221,11 @@ proc ::invariants::ring_check {shapes devices type} {
         }
         incr index
     }
+    return $reached
+}
 
+# verdict from the reached gates and the taps that bound the flood
+proc ::invariants::ring_verdict {type bits mask reached count cells} {
     set found {}
     dict for {ring ring_bit} $bits {
         if {$mask & $ring_bit} {
@@ -236,9 +238,7 @@ proc ::invariants::ring_check {shapes devices type} {
         default {set found_type mixed}
     }
 
-    set pitch [expr {$raster * $unit_um}]
-    set count [llength $gates]
-    set tally "raster $pitch um, [llength $reached] of $count devices reached"
+    set tally "exact flood, [llength $reached] of $count devices reached"
     if {[llength $reached]} {
         set verdict open
         set text "open ring, $type expected, $tally"
@@ -249,7 +249,7 @@ proc ::invariants::ring_check {shapes devices type} {
         set verdict closed
         set text "closed $type ring, $tally"
     }
-    dict create verdict $verdict raster $pitch reached [llength $reached] \
+    dict create verdict $verdict raster exact reached [llength $reached] \
         reached_devices $reached devices $count found_type $found_type \
-        expected $type samples [expr {$width * $height}] text $text
+        expected $type samples $cells text $text
 }

@@ -152,13 +152,15 @@ pending list.
        narrower than one pitch.
      - moderate
      - The centroid offset of every device must be zero in both axes.
-       The ring is flooded on its drawn shapes at a raster finer than
-       the minimum diffusion spacing.
+       The ring is flooded exactly on the edges of its drawn tap
+       shapes.
      - The tiler refuses the ``AABBAABB`` pattern
        (``tests/tiler_plan.test``), and the checker fails it on its
        centroid offsets of 0.9 um (``tests/invariants.test``
-       centroid-2). The ring rule finds a cut of one raster step
-       (``tests/invariant_ring.test``), and the ``broken_guard_ring``
+       centroid-2). The ring rule finds an opening of one internal unit
+       of 5 nm (``tests/invariant_ring.test``) and the 0.01 um corner
+       opening of a flattened ``diffpair16_4row``
+       (``tests/invariants_magic.test``), and the ``broken_guard_ring``
        fault, a missing 0.45 um strip, is caught in every sign-off
        run.
    * - 8

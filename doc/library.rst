@@ -529,12 +529,14 @@ when any rule fails.
        of 2.5 nm. A unit on a centre line fails, because the array does not
        split into quadrants.
    * - ring
-     - The tap shapes are sampled on a raster of 0.05 um and flooded from
-       outside the cell. The ring is open when the flood reaches a gate, and
-       of the wrong type when the tap that bounds the flood is not the type
-       that the ring table asks for (p+ around nfets, n+ around pfets). A
-       cut at least one raster step wide (0.05 um) is always found, and
-       DRC forbids a narrower one.
+     - The tap shapes are flooded from outside the cell on a grid whose
+       lines are the distinct edges of the tap rectangles, so every grid
+       cell lies wholly inside or wholly outside the tap and the flood is
+       exact. An opening of one internal unit (5 nm) is found, and tap
+       rectangles that abut or overlap stay closed. The ring is open when
+       a flooded cell shares area with a gate, and of the wrong type when
+       the tap that bounds the flood is not the type that the ring table
+       asks for (p+ around nfets, n+ around pfets).
    * - symmetry
      - The shapes of one net of each claimed pair are turned by 180 degrees
        and mirrored about both centre lines of the units, and the transform
@@ -565,7 +567,7 @@ and a unit on a centre line.
 
 The report ``build/invariants/NAME.txt`` gives the runs with their device
 letters, the quadrant counts and centroid offsets of every class in um, the
-ring's verdict with the raster and the number of gates reached, and for every
+ring's verdict and the number of gates reached, and for every
 matched pair the transform with the unmatched areas of the others, then the
 area, length, unmatched area and via count of each layer, and the worst
 layer. Its last line is the verdict.

@@ -90,7 +90,7 @@ test ring-2 {a device type outside the ring table fails} -body {
 test ring-3 {four p tap bars around two nfets are a closed p ring} -body {
     set result [::invariants::ring_check [dict create psubdiff $ring nmos [lmap d $pair {lrange $d 1 end}]] $pair p]
     dict get $result text
-} -result {closed p ring, raster 0.05 um, 0 of 2 devices reached}
+} -result {closed p ring, exact flood, 0 of 2 devices reached}
 
 test ring-4 {four n tap bars around two pfets are a closed n ring} -body {
     verdict [dict create nsubdiff $ring nwell {{-200 -200 1800 1400}}] $pfets n
@@ -106,21 +106,21 @@ test ring-6 {a cut of 0.3 um in one side opens the ring} -body {
     verdict [dict create psubdiff [cut $ring 770 830]] $pair p
 } -result {open p 2}
 
-test ring-7 {a cut of 0.11 um, just over two raster steps, opens the ring} -body {
+test ring-7 {a cut of 0.11 um opens the ring} -body {
     verdict [dict create psubdiff [cut $ring 780 802]] $pair p
 } -result {open p 2}
 
-# samples sit at 5 modulo 10 here, so ten offsets of a 10-unit cut cover every alignment
-test ring-8 {a cut of one raster step, 0.05 um, opens the ring at each of its ten alignments} -body {
-    lmap offset {0 1 2 3 4 5 6 7 8 9} {
-        lindex [verdict [dict create psubdiff [cut $ring [expr {780 + $offset}] [expr {790 + $offset}]]] $pair p] 0
+test ring-8 {cuts of 1 to 10 units, 0.005 to 0.05 um, each open the ring} -body {
+    lmap width {1 2 3 4 5 6 7 8 9 10} {
+        lindex [verdict [dict create psubdiff [cut $ring 783 [expr {783 + $width}]]] $pair p] 0
     }
 } -result {open open open open open open open open open open}
 
-test ring-9 {a cut of 0.045 um between two sample centres is not seen, one over a centre is} -body {
+# the first cut lay between two centres of the former 0.05 um raster, the second over one
+test ring-9 {a cut of 0.045 um opens the ring wherever it lies} -body {
     list [lindex [verdict [dict create psubdiff [cut $ring 786 795]] $pair p] 0] \
          [lindex [verdict [dict create psubdiff [cut $ring 781 790]] $pair p] 0]
-} -result {closed open}
+} -result {open open}
 
 test ring-10 {a cut along a side bar and one along a corner open the ring too} -body {
     set side [lreplace $ring 3 3 {1510 90 1600 500} {1510 560 1600 1110}]
@@ -146,7 +146,7 @@ test ring-13 {an n ring around nfets is the wrong type} -body {
 test ring-14 {a p ring around pfets is the wrong type} -body {
     set result [::invariants::ring_check [dict create psubdiff $ring] $pfets n]
     list [dict get $result verdict] [dict get $result found_type] [dict get $result text]
-} -result {wrong_type p {wrong_type: p ring where n is expected, raster 0.05 um, 0 of 2 devices reached}}
+} -result {wrong_type p {wrong_type: p ring where n is expected, exact flood, 0 of 2 devices reached}}
 
 test ring-15 {a ring of p and n bars around nfets is mixed, with either type on the sides} -body {
     list [verdict [dict create psubdiff [lrange $ring 0 1] nsubdiff [lrange $ring 2 3]] $pair p] \
@@ -167,7 +167,7 @@ test ring-17 {a device outside on the right, listed second, is reached} -body {
     list [dict get $result verdict] [dict get $result reached] [dict get $result reached_devices]
 } -result {open 1 1}
 
-test ring-18 {a device on the inside edge is enclosed, on and off the raster phase} -body {
+test ring-18 {a device on the inside edge is enclosed, for rings 90 and 93 units wide} -body {
     list [verdict [dict create psubdiff $ring] {{nfet 90 400 190 800} {nfet 1410 90 1510 490}} p] \
          [verdict [dict create psubdiff [bars 0 0 1600 1200 93]] {{nfet 93 400 193 800}} p]
 } -result {{closed p 0} {closed p 0}}
@@ -176,12 +176,12 @@ test ring-19 {a device on the outside edge is reached} -body {
     verdict [dict create psubdiff [bars 200 0 1600 1200]] {{nfet 100 400 200 800} {nfet 1000 400 1100 800}} p
 } -result {open p 1}
 
-test ring-20 {a device thinner than the raster is still sampled} -body {
+test ring-20 {a device 0.02 um wide is enclosed inside and reached outside} -body {
     list [verdict [dict create psubdiff $ring] {{nfet 400 400 404 800}} p] \
          [verdict [dict create psubdiff $ring] {{nfet 1700 400 1704 800}} p]
 } -result {{closed p 0} {open p 1}}
 
-# 40 um by 40 um, 646,416 samples, the open case floods all of them
+# 40 um by 40 um, the gates inside the one cell that the ring encloses
 set block [bars 0 0 8000 8000]
 set many {}
 for {set x 200} {$x < 7800} {incr x 400} {
@@ -193,6 +193,14 @@ for {set x 200} {$x < 7800} {incr x 400} {
 test ring-21 {a 40 um block ring around 247 nfets, closed and then cut} -body {
     list [verdict [dict create psubdiff $block] $many p] \
          [verdict [dict create psubdiff [cut $block 4000 4060]] $many p]
+} -result {{closed p 0} {open p 247}}
+
+# a strip ring of 40 um, 73,984 cells, the open case floods nearly all of them
+set strips [strip_ring 0 0 7920 7920]
+set strips_cut [strip_ring 0 0 7920 7920 {{3960 -90}}]
+
+test ring-35 {a 40 um strip ring around 247 nfets, closed and with one strip left out} -body {
+    list [verdict $strips $many p] [verdict $strips_cut $many p]
 } -result {{closed p 0} {open p 247}}
 
 # flattened .mag fixtures
@@ -255,6 +263,45 @@ test ring-33 {a ring type other than p or n fails} -body {
 test ring-34 {shapes that are not a dict fail} -body {
     ::invariants::ring_check {psubdiff} $pair p
 } -returnCodes error -result {shapes are not a dict of layer and rectangles}
+
+# openings at a corner, where the bottom bar meets the left bar
+proc corner {gap {axis x}} {
+    if {$axis eq "x"} {
+        list [list [expr {90 + $gap}] 0 1600 90] {0 0 90 1200} {0 1110 1600 1200} {1510 90 1600 1110}
+    } else {
+        list {0 0 1600 90} [list 0 [expr {90 + $gap}] 90 1200] {0 1110 1600 1200} {1510 90 1600 1110}
+    }
+}
+
+test ring-36 {an opening of 0.01 um at a corner opens the ring, along either bar} -body {
+    list [verdict [dict create psubdiff [corner 2 x]] $pair p] [verdict [dict create psubdiff [corner 2 y]] $pair p]
+} -result {{open p 2} {open p 2}}
+
+test ring-37 {an opening of one unit at a corner opens the ring, along either bar} -body {
+    list [verdict [dict create psubdiff [corner 1 x]] $pair p] [verdict [dict create psubdiff [corner 1 y]] $pair p]
+} -result {{open p 2} {open p 2}}
+
+test ring-38 {abutting bars at a corner, with no gap, are closed} -body {
+    list [verdict [dict create psubdiff [corner 0 x]] $pair p] [verdict [dict create psubdiff [corner 0 y]] $pair p]
+} -result {{closed p 0} {closed p 0}}
+
+test ring-39 {overlapping bars at a corner are closed} -body {
+    list [verdict [dict create psubdiff [corner -40 x]] $pair p] [verdict [dict create psubdiff [corner -40 y]] $pair p]
+} -result {{closed p 0} {closed p 0}}
+
+# the bottom bar starts where the left bar ends, so the two share one corner point
+test ring-40 {bars that meet only at a corner point are closed} -body {
+    verdict [dict create psubdiff {{90 0 1600 90} {0 90 90 1200} {0 1110 1600 1200} {1510 90 1600 1110}}] $pair p
+} -result {closed p 0}
+
+test ring-41 {a one-unit opening through a strip ring, between two strips, opens it} -body {
+    set shapes [strip_ring 0 0 1420 1080]
+    dict set shapes psubdiff [lmap rect [dict get $shapes psubdiff] {
+        lassign $rect x1 y1 x2 y2
+        expr {$x1 == 720 && $y1 < 0 ? [list 721 $y1 $x2 $y2] : $rect}
+    }]
+    verdict $shapes $pair p
+} -result {open p 2}
 
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests

@@ -244,7 +244,7 @@ test cap-magic-1 {the built array passes every rule} -body {
 
 test cap-magic-2 {the built array with strip dummies passes every rule} -body {
     lassign [check build/tiles/caparray_6_8s.mag] code text
-    list [expr {$code == 0}] [expr {[verdicts $text] eq $all_pass}] [regexp {closed p ring, raster 0.05 um, 0 of 36 devices reached} $text]
+    list [expr {$code == 0}] [expr {[verdicts $text] eq $all_pass}] [regexp {closed p ring, exact flood, 0 of 36 devices reached} $text]
 } -result {1 1 1}
 
 test cap-magic-3 {a ring with one dummy missing fails the dummy rule} -body {

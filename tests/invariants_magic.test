@@ -43,6 +43,13 @@ proc damaged {name {script ""} {map {}} {tile diffpair}} {
     return $copy
 }
 
+# a flat copy of a built tile, written by a Magic script from the tile
+proc flattened {name script tile} {
+    set copy [file join $::scratch $name.mag]
+    exec {*}$::magic $script build/tiles/$tile.mag $copy 2>@1
+    return $copy
+}
+
 proc verdicts {text} {
     regexp -all -inline -line {^rule \S+ \S+$|^verdict: .*$} $text
 }
@@ -128,6 +135,13 @@ test invariants-magic-15 {one extra jog on a self-symmetric net fails} -body {
     lassign [check [damaged mirror_jog "" {"<< metal2 >>\n" "<< metal2 >>\nrect 100 120 160 168\n"} mirror9]] code text
     list $code [lindex [verdicts $text] 3] [regexp {out about the vertical centre line:\n    transform mirror_x, unmatched 0.1440 um2\n[^\n]*\n[^\n]*\n    metal2 [^\n]* unmatched shape at 0.500 0.600 0.800 0.840 fail} $text]
 } -result {1 {rule symmetry: fail} 1}
+
+# the ring erased at the lower left corner of the flat diffpair16_4row, which leaves
+# the tap bars 0.01 um apart there
+test invariants-magic-16 {an opening of 0.01 um at a ring corner fails the ring rule} -body {
+    lassign [check [flattened corner_gap tests/cases/ring/corner_gap.tcl diffpair16_4row]] code text
+    list $code [lindex [verdicts $text] 2] [regexp {open ring, p expected, exact flood, 40 of 40 devices reached} $text]
+} -result {1 {rule ring: fail} 1}
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)
