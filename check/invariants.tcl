@@ -208,7 +208,7 @@ proc ::invariants::check_tile {claims layers placed nets} {
         switch -glob -- $class/$rule {
             caparray/dummies { lassign [cap_dummy_rule $capacitors] verdict text }
             caparray/centroid { lassign [cap_centroid_rule $capacitors $claims] verdict text }
-            */dummies { lassign [dummy_rule $devices $layers] verdict text }
+            */dummies { lassign [dummy_rule $devices $layers $claims] verdict text }
             */centroid { lassign [centroid_rule $devices] verdict text }
             */ring { lassign [ring_rule $layers $devices] verdict text }
             */symmetry { lassign [symmetry_rule $nets $devices $claims] verdict text }

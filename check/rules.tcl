@@ -99,30 +99,155 @@ proc ::invariants::runs {devices layers} {
     return $runs
 }
 
-# the column of a dummy that is not on the body net
-proc ::invariants::inner_column {device} {
-    set terms [dict get $device terms]
-    lindex $terms [expr {1 - [lsearch $terms [dict get $device body]]}]
+# the far edge of the diffusion that continues outward from x at height y; the gate
+# layers count as diffusion, so an erased or partial gate does not end the column
+proc ::invariants::diffusion_end {layers y x direction} {
+    variable diffusion_layers
+    set spans {}
+    foreach layer [list {*}$diffusion_layers nmos pmos] {
+        if {![dict exists $layers $layer]} {
+            continue
+        }
+        foreach rect [dict get $layers $layer] {
+            lassign $rect rx1 ry1 rx2 ry2
+            if {$y >= $ry1 && $y <= $ry2} {
+                lappend spans [list $rx1 $rx2]
+            }
+        }
+    }
+    set reach $x
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach span $spans {
+            lassign $span from to
+            if {$direction < 0 && $from < $reach && $to >= $reach} {
+                set reach $from
+                set moved 1
+            } elseif {$direction > 0 && $to > $reach && $from <= $reach} {
+                set reach $to
+                set moved 1
+            }
+        }
+    }
+    return $reach
 }
 
-# an end of a run must be off, on the body net, and share its other column
-proc ::invariants::dummy_fault {end neighbour} {
+# nets of the columns of a run from left to right: each device holds the column that
+# it shares with its left neighbour and one other, so the nets follow from the first
+# device's two choices; {columns ""} or {"" reason}
+proc ::invariants::run_columns {run} {
+    set terms [lmap device $run {dict get $device terms}]
+    set found {}
+    set broken 0
+    foreach start [lsort -unique [lindex $terms 0]] {
+        set columns [list $start]
+        set index 0
+        foreach pair $terms {
+            set at [lsearch -exact $pair [lindex $columns end]]
+            if {$at < 0} {
+                break
+            }
+            lappend columns [lindex $pair [expr {1 - $at}]]
+            incr index
+        }
+        if {$index == [llength $terms]} {
+            lappend found $columns
+        } else {
+            set broken [expr {max($broken, $index)}]
+        }
+    }
+    if {[llength $found] == 1} {
+        return [list [lindex $found 0] ""]
+    }
+    if {[llength $found] > 1} {
+        return [list "" "the column nets alternate between [join [lindex $terms 0] { and }] along the whole run, so the outer columns cannot be placed"]
+    }
+    set left [lindex $terms [expr {$broken - 1}]]
+    set right [lindex $terms $broken]
+    list "" "devices $broken and [expr {$broken + 1}] from the left share no column net ([join $left {, }] against [join $right {, }])"
+}
+
+# faults of one end of a run: its claim, the diffusion past its gate, its gate and its
+# outer column; side is -1 for the left end and 1 for the right end
+proc ::invariants::end_faults {end neighbour side outer layers} {
+    set faults {}
+    switch -- [dict get $end role] {
+        dummy {}
+        unit { lappend faults "it is claimed as unit [dict get $end letter], where a dummy must be" }
+        default { lappend faults "it carries no dummy claim" }
+    }
+
+    lassign [dict get $end rect] x1 y1 x2 y2
+    lassign [dict get $neighbour rect] nx1 ny1 nx2 ny2
+    set y [expr {($y1 + $y2) / 2}]
+    if {$side < 0} {
+        set shared [expr {$nx1 - $x2}]
+        set length [expr {$x1 - [diffusion_end $layers $y $x1 -1]}]
+    } else {
+        set shared [expr {$x1 - $nx2}]
+        set length [expr {[diffusion_end $layers $y $x2 1] - $x2}]
+    }
+    if {$length > $shared} {
+        lappend faults "its diffusion runs [um $length] um past its gate, longer than the [um $shared] um column that it shares with its neighbour"
+    }
+
     set body [dict get $end body]
     if {[dict get $end gate] ne $body} {
-        return "its gate is on [dict get $end gate], not on the body net $body"
+        lappend faults "its gate is on [dict get $end gate], not on the body net $body"
     }
-    set terms [dict get $end terms]
-    if {$body ni $terms} {
-        return "no column is on the body net $body ([join $terms {, }])"
+    if {$outer ne "" && $outer ne $body} {
+        lappend faults "its outer column is on $outer, not on the body net $body"
     }
-    set inner [inner_column $end]
-    if {$inner ni [dict get $neighbour terms]} {
-        return "its inner column $inner is not a column of its neighbour"
-    }
-    return ""
+    return $faults
 }
 
-proc ::invariants::dummy_rule {devices layers} {
+# claim points that lie inside no device's gate
+proc ::invariants::stray_claims {devices claims kind} {
+    if {![dict exists $claims $kind]} {
+        return {}
+    }
+    set stray {}
+    foreach claim [dict get $claims $kind] {
+        lassign $claim value x y
+        set hit 0
+        foreach device $devices {
+            lassign [dict get $device rect] x1 y1 x2 y2
+            if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+                set hit 1
+                break
+            }
+        }
+        if {!$hit} {
+            lappend stray [list $x $y]
+        }
+    }
+    return $stray
+}
+
+proc ::invariants::checked_device {device} {
+    set name [expr {[dict exists $device name] ? [dict get $device name] : "a device"}]
+    foreach key {rect gate body terms role} {
+        if {![dict exists $device $key]} {
+            error "$name has no $key"
+        }
+    }
+    checked_rect [dict get $device rect] $name
+    if {[llength [dict get $device terms]] != 2} {
+        error "$name has [llength [dict get $device terms]] diffusion terminals, not two"
+    }
+    return $device
+}
+
+# Every run of devices on one diffusion that holds a unit must end, at both ends, in a
+# claimed dummy whose gate and outer column are on the body net, and its diffusion must
+# stop within one column of that gate. check_cell passes no claims, so without them
+# the claims that mark_devices last read are used.
+proc ::invariants::dummy_rule {devices layers claims} {
+    foreach device $devices {
+        checked_device $device
+    }
+
     set lines {}
     set faults 0
     set checked 0
@@ -138,27 +263,39 @@ proc ::invariants::dummy_rule {devices layers} {
         lassign [dict get [lindex $run 0] rect] x1 y1
         set text "run at y [um $y1], $letters:"
         set problems {}
-        foreach side {first last} end [list [lindex $run 0] [lindex $run end]] \
-                neighbour [list [lindex $run 1] [lindex $run end-1]] {
-            if {[llength $run] < 3} {
+        if {[llength $run] < 3} {
+            foreach side {first last} {
                 lappend problems "$side device: the run holds [llength $run] devices"
-                continue
             }
-            set fault [dummy_fault $end $neighbour]
-            if {$fault ne ""} {
-                lappend problems "$side device: $fault"
+        } else {
+            lassign [run_columns $run] columns reason
+            if {$reason ne ""} {
+                lappend problems $reason
+            }
+            foreach side {first last} direction {-1 1} end [list [lindex $run 0] [lindex $run end]] \
+                    neighbour [list [lindex $run 1] [lindex $run end-1]] \
+                    outer [list [lindex $columns 0] [lindex $columns end]] {
+                set found [end_faults $end $neighbour $direction $outer $layers]
+                if {[llength $found]} {
+                    lappend problems "$side device: [join $found {; }]"
+                }
             }
         }
         if {[llength $problems]} {
             incr faults
             lappend lines "  $text FAIL, [join $problems {; }]"
         } else {
-            set last [lindex $run end]
-            lappend lines "  $text pass, both ends off on [dict get $last body], sharing [inner_column [lindex $run 0]] and [inner_column $last]"
+            lappend lines "  $text pass, both ends off on [dict get [lindex $run end] body], sharing [lindex $columns 1] and [lindex $columns end-1]"
         }
     }
     if {$checked == 0} {
         error "no run of matched units was found"
+    }
+
+    foreach point [stray_claims $devices $claims dummy] {
+        lassign $point x y
+        incr faults
+        lappend lines "  dummy claim at [um $x] [um $y]: FAIL, it lies on no gate"
     }
     list [expr {$faults ? "fail" : "pass"}] $lines
 }

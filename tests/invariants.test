@@ -9,83 +9,177 @@ source check/rules.tcl
 set cases tests/cases/invariants
 
 # devices of a pattern as the pair tiler draws them: units 180 apart, 100 wide gates,
-# rows 800 apart, columns drain, source, drain; a D at a row end is a dummy on vss
+# rows 800 apart, a unit at an odd position with its drain on the left and one at an
+# even position with its drain on the right; a D is a dummy on vss whose inner column
+# is its neighbour's, and a - leaves the position empty; {devices layers claims}
 proc pattern_devices {rows} {
     set devices {}
     set diffusion {}
+    set claims {}
     set r 0
     foreach row $rows {
         set y1 [expr {-800 * $r}]
         set y2 [expr {$y1 + 400}]
+        set letters [split $row ""]
+        set filled [lsearch -all -not -exact $letters -]
         set k 0
-        foreach letter [split $row ""] {
+        foreach letter $letters {
             set x1 [expr {180 * $k}]
             set rect [list $x1 $y1 [expr {$x1 + 100}] $y2]
-            set left [expr {$k % 2 ? "s" : "d"}]
-            set right [expr {$k % 2 ? "d" : "s"}]
+            set centre [list [expr {$x1 + 50}] [expr {$y1 + 200}]]
             if {$letter eq "D"} {
-                set neighbour [string tolower [string index $row [expr {$k == 0 ? 1 : $k - 1}]]]
-                set terms [expr {$k == 0 ? [list vss d$neighbour] : [list d$neighbour vss]}]
+                set left [expr {$k == [lindex $filled 0]}]
+                set other [expr {$left ? $k + 1 : $k - 1}]
+                set inner [lindex [unit_columns [lindex $letters $other] $other] [expr {$left ? 0 : 1}]]
+                set terms [expr {$left ? [list vss $inner] : [list $inner vss]}]
                 lappend devices [dict create rect $rect gate vss body vss terms $terms role dummy letter ""]
-            } else {
+                dict lappend claims dummy [list "" {*}$centre]
+            } elseif {$letter ne "-"} {
                 set net [string tolower $letter]
-                set terms [lmap side [list $left $right] {expr {$side eq "s" ? "s" : "d$net"}}]
-                lappend devices [dict create rect $rect gate g$net body vss terms $terms role unit letter $letter]
+                lappend devices [dict create rect $rect gate g$net body vss \
+                    terms [unit_columns $letter $k] role unit letter $letter]
+                dict lappend claims unit [list $letter {*}$centre]
             }
             incr k
         }
-        dict lappend diffusion ndiff [list -25 $y1 [expr {180 * ($k - 1) + 125}] $y2]
+        dict lappend diffusion ndiff [list [expr {180 * [lindex $filled 0] - 25}] $y1 \
+            [expr {180 * [lindex $filled end] + 125}] $y2]
         incr r
     }
-    list $devices $diffusion
+    list $devices $diffusion $claims
+}
+
+proc unit_columns {letter k} {
+    set drain d[string tolower $letter]
+    expr {$k % 2 ? [list $drain s] : [list s $drain]}
 }
 
 proc rule {name rows {change {}}} {
-    lassign [pattern_devices $rows] devices layers
+    lassign [pattern_devices $rows] devices layers claims
     foreach {index key value} $change {
         lset devices $index [dict replace [lindex $devices $index] $key $value]
     }
     if {$name eq "dummies"} {
-        return [invariants::dummy_rule $devices $layers]
+        return [invariants::dummy_rule $devices $layers $claims]
     }
     invariants::centroid_rule $devices
 }
 
 # dummies
 test dummies-1 {ABBA over BAAB with a dummy at each end passes} -body {
-    lindex [rule dummies {DABBAD DBAABD}] 0
-} -result pass
+    rule dummies {DABBAD DBAABD}
+} -result {pass {{  run at y 0.000, DABBAD: pass, both ends off on vss, sharing da and da} {  run at y -4.000, DBAABD: pass, both ends off on vss, sharing db and db}}}
 
 test dummies-2 {a row without its right dummy fails} -body {
-    rule dummies {DABBA DBAABD}
-} -match glob -result {fail {{*DABBA: FAIL, last device: its gate is on ga, not on the body net vss} *}}
+    rule dummies {DABBA- DBAABD}
+} -match glob -result {fail {{*DABBA: FAIL, last device: it is claimed as unit A, where a dummy must be; its gate is on ga, not on the body net vss; its outer column is on da, not on the body net vss} *}}
 
 test dummies-3 {a row without its left dummy fails} -body {
-    rule dummies {DABBAD BAABD}
-} -match glob -result {fail {* {*BAABD: FAIL, first device: its gate is on gb, not on the body net vss}}}
+    rule dummies {DABBAD -BAABD}
+} -match glob -result {fail {* {*BAABD: FAIL, first device: it is claimed as unit B, where a dummy must be; its gate is on gb, not on the body net vss; its outer column is on db, not on the body net vss}}}
 
 test dummies-4 {a dummy with its gate on the drain fails} -body {
     rule dummies {DABBAD DBAABD} {0 gate da}
 } -match glob -result {fail {{*FAIL, first device: its gate is on da, not on the body net vss} *}}
 
-test dummies-5 {a dummy with its outer column on the drain fails} -body {
+test dummies-5 {a dummy with both columns on the drain fails} -body {
     rule dummies {DABBAD DBAABD} {5 terms {da da}}
-} -match glob -result {fail {{*FAIL, last device: no column is on the body net vss (da, da)} *}}
+} -match glob -result {fail {{*FAIL, last device: its outer column is on da, not on the body net vss} *}}
 
 test dummies-6 {a dummy that shares no column with its neighbour fails} -body {
     rule dummies {DABBAD DBAABD} {0 terms {vss db}}
-} -match glob -result {fail {{*FAIL, first device: its inner column db is not a column of its neighbour} *}}
+} -match glob -result {fail {{*FAIL, devices 1 and 2 from the left share no column net (vss, db against da, s)} *}}
 
 test dummies-7 {a diffusion break inside a row makes two runs, each needing dummies} -body {
-    lassign [pattern_devices {DABBAD}] devices layers
+    lassign [pattern_devices {DABBAD}] devices layers claims
     dict set layers ndiff {{-25 0 470 400} {530 0 1025 400}}
-    lindex [invariants::dummy_rule $devices $layers] 0
+    lindex [invariants::dummy_rule $devices $layers $claims] 0
 } -result fail
 
 test dummies-8 {a cell without matched units cannot be checked} -body {
-    lassign [pattern_devices {DD}] devices layers
-    invariants::dummy_rule $devices $layers
+    lassign [pattern_devices {DD}] devices layers claims
+    invariants::dummy_rule $devices $layers $claims
 } -returnCodes error -result {no run of matched units was found}
+
+# the columns between gates are 80 wide, so an outer column of 80 is the longest that passes
+test dummies-9 {an outer column as long as a shared column passes} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict set layers ndiff {{-80 0 1025 400}}
+    lindex [invariants::dummy_rule $devices $layers $claims] 0
+} -result pass
+
+test dummies-10 {diffusion one unit past the left limit fails} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict set layers ndiff {{-81 0 1025 400}}
+    invariants::dummy_rule $devices $layers $claims
+} -result {fail {{  run at y 0.000, DABBAD: FAIL, first device: its diffusion runs 0.405 um past its gate, longer than the 0.400 um column that it shares with its neighbour}}}
+
+test dummies-11 {diffusion one unit past the right limit fails} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict set layers ndiff {{-25 0 1081 400}}
+    invariants::dummy_rule $devices $layers $claims
+} -result {fail {{  run at y 0.000, DABBAD: FAIL, last device: its diffusion runs 0.405 um past its gate, longer than the 0.400 um column that it shares with its neighbour}}}
+
+# the left dummy's gate erased to diffusion, as in a diode-connected mirror: da is
+# shorted to vss and is the gate of the end unit, so that unit reads as off
+test dummies-12 {an erased end gate leaves a unit at the run end and fails} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    set devices [lrange $devices 1 end]
+    lset devices 0 [dict replace [lindex $devices 0] gate vss terms {vss s}]
+    lset devices 3 [dict replace [lindex $devices 3] terms {s vss}]
+    lset devices 4 [dict replace [lindex $devices 4] terms {vss vss}]
+    invariants::dummy_rule $devices $layers $claims
+} -result {fail {{  run at y 0.000, ABBAD: FAIL, first device: it is claimed as unit A, where a dummy must be; its diffusion runs 1.025 um past its gate, longer than the 0.400 um column that it shares with its neighbour} {  dummy claim at 0.250 1.000: FAIL, it lies on no gate}}}
+
+# the dummy's gate cut back to y 300, the rest drawn as diffusion
+test dummies-13 {a partly erased end gate counts as diffusion past the unit} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict set layers ndiff {{-25 0 0 400} {0 300 100 400} {100 0 1025 400}}
+    dict set layers nmos {{0 0 100 300}}
+    lset devices 0 [dict replace [lindex $devices 0] rect {0 0 100 300}]
+    lindex [invariants::dummy_rule $devices $layers $claims] 1 0
+} -result {  run at y 0.000, ABBAD: FAIL, first device: it is claimed as unit A, where a dummy must be; its diffusion runs 1.025 um past its gate, longer than the 0.400 um column that it shares with its neighbour; its gate is on ga, not on the body net vss; its outer column is on da, not on the body net vss}
+
+test dummies-14 {without the cut gate in the gate layer the same diffusion stops at it} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict set layers ndiff {{-25 0 0 400} {0 300 100 400} {100 0 1025 400}}
+    lset devices 0 [dict replace [lindex $devices 0] rect {0 0 100 300}]
+    regexp {diffusion runs} [lindex [invariants::dummy_rule $devices $layers $claims] 1 0]
+} -result 0
+
+test dummies-15 {the order of the extracted terminals does not place the outer column} -body {
+    rule dummies {DABBAD DBAABD} {0 terms {da vss} 5 terms {vss da}}
+} -result {pass {{  run at y 0.000, DABBAD: pass, both ends off on vss, sharing da and da} {  run at y -4.000, DBAABD: pass, both ends off on vss, sharing db and db}}}
+
+# the dummy's outer column on da and its inner column on vss, with the unit's drain
+# moved to its right, so the nets still chain along the run
+test dummies-16 {an outer column on a signal net with the inner column on the body fails} -body {
+    rule dummies {DABBAD DBAABD} {0 terms {vss da} 1 terms {vss s}}
+} -match glob -result {fail {{*DABBAD: FAIL, first device: its outer column is on da, not on the body net vss} *}}
+
+test dummies-17 {a dummy claim on no gate fails} -body {
+    lassign [pattern_devices {DABBAD}] devices layers claims
+    dict lappend claims dummy {{} 1200 200}
+    invariants::dummy_rule $devices $layers $claims
+} -result {fail {{  run at y 0.000, DABBAD: pass, both ends off on vss, sharing da and da} {  dummy claim at 6.000 1.000: FAIL, it lies on no gate}}}
+
+test dummies-18 {an unclaimed end device fails} -body {
+    rule dummies {DABBAD DBAABD} {11 role none}
+} -match glob -result {fail {* {*DBAAB?: FAIL, last device: it carries no dummy claim}}}
+
+test dummies-19 {a device with one diffusion terminal cannot be checked} -body {
+    rule dummies {DABBAD} {2 terms {s}}
+} -returnCodes error -result {a device has 1 diffusion terminals, not two}
+
+test dummies-20 {a device with a garbled gate rectangle cannot be checked} -body {
+    rule dummies {DABBAD} {2 rect {360 0 x 400}}
+} -returnCodes error -result {a device: "360 0 x 400" is not a rectangle}
+
+test dummies-21 {alternating column nets cannot be placed and fail} -body {
+    lassign [pattern_devices {DAAD}] devices layers claims
+    set devices [lmap device $devices {dict replace $device terms {vss da}}]
+    invariants::dummy_rule $devices $layers $claims
+} -result {fail {{  run at y 0.000, DAAD: FAIL, the column nets alternate between vss and da along the whole run, so the outer columns cannot be placed}}}
 
 # centroid
 test centroid-1 {ABBA over BAAB passes with zero offsets} -body {

@@ -143,6 +143,17 @@ test invariants-magic-16 {an opening of 0.01 um at a ring corner fails the ring 
     list $code [lindex [verdicts $text] 2] [regexp {open ring, p expected, exact flood, 40 of 40 devices reached} $text]
 } -result {1 {rule ring: fail} 1}
 
+# the gate of the lower left dummy of a flattened mirror10 painted over as diffusion:
+# ref is shorted to vss, so the diode-connected end unit reads as off
+test invariants-magic-17 {an erased dummy gate fails the dummy rule} -body {
+    set copy [file join $scratch mirror_erased.mag]
+    exec {*}$magic tests/cases/invariants/erase_dummy_gate.tcl build/tiles/mirror10.mag $copy 2>@1
+    lassign [check $copy] code text
+    list $code [lindex [verdicts $text] 0] \
+        [regexp {ROOOOOOOOOOOOOOOOOOOORD: FAIL, first device: it is claimed as unit R, where a dummy must be; its diffusion runs 8.725 um past its gate} $text] \
+        [regexp {dummy claim at 4.200 1.000: FAIL, it lies on no gate} $text]
+} -result {1 {rule dummies: fail} 1 1}
+
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
