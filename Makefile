@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TILES := $(basename $(notdir $(wildcard tiles/*.tcl)))
 LEAVES := $(wildcard leaf/*.mag)
-TILER := $(wildcard tiler/*.tcl)
+TILER := $(filter-out tiler/names.tcl,$(wildcard tiler/*.tcl))
 BUILT := $(foreach tile,$(TILES),build/tiles/$(tile).mag)
 VIEWS := .mag .gds .lef .spice .rules.txt
 
@@ -10,12 +10,19 @@ VIEWS := .mag .gds .lef .spice .rules.txt
 CIRCULAR = grep -i -B1 -A1 circular "$(1)"; test $$? -eq 1
 DROP = rm -f $(addprefix build/tiles/$*,$(VIEWS))
 
-.PHONY: all test invariants signoff views pictures clean circular caparray-study
+.PHONY: all names test invariants signoff views pictures clean circular caparray-study
 
 all: $(BUILT)
 
-build/tiles/%.mag: tiles/%.tcl $(LEAVES) $(TILER)
+# two files naming one cell would write the same views, so the names are read before
+# any tile is built
+names:
+	@tclsh tiler/names.tcl tiles
+
+# the tiler refuses a name whose views exist, so a rebuild removes the old views first
+build/tiles/%.mag: tiles/%.tcl $(LEAVES) $(TILER) | names
 	@mkdir -p build/tiles build/log
+	@$(DROP)
 	$(MAGIC) tiler/build.tcl $< build/tiles > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; $(DROP); exit 1; }
 	@{ $(call CIRCULAR,build/log/$*.log); } || { $(DROP); exit 1; }
 	@test -s build/tiles/$*.gds && test -s build/tiles/$*.lef && test -s build/tiles/$*.spice || { $(DROP); exit 1; }

@@ -367,6 +367,26 @@ Refusals
 A call that cannot meet the matching rules is refused before anything is
 drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
 
+The cell name of every primitive is checked against the PDK. The tiler reads
+every ``.subckt`` and ``.model`` name in the files under
+``$PDK_ROOT/sky130A/libs.tech/combined`` and every cell in the ``mag`` and
+``maglef`` folders of ``$PDK_ROOT/sky130A/libs.ref``, once a session, and
+refuses a name that matches one of them without regard to case, because SPICE
+ignores case. A tile named ``sky130_fd_pr__nfet_01v8`` would otherwise be a
+subcircuit whose devices instantiate itself. The planner does the same check
+in plain ``tclsh``. When ``PDK_ROOT`` is not set, or the library holds no
+model line, a model line without a name or no Magic cell, the call fails with
+the rule ``kit``.
+
+A name whose views (``.mag``, ``.gds``, ``.lef``, ``.spice`` or
+``.rules.txt``, in any case) already exist in the output folder is refused,
+and those views are left as they are. ``make`` removes the views of a tile
+before it rebuilds it. Before any tile is built, ``make`` runs
+``tiler/names.tcl`` on ``tiles/``. It reads each file in a safe interpreter in
+which ``tile`` only records its arguments, and fails when two files give one
+``-name`` (compared without case), when a file holds other than one ``tile``
+call, or when a call cannot be read or gives no ``-name``.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 80
@@ -374,13 +394,17 @@ drawn or written. The message starts with ``tile PRIMITIVE: RULE:``.
    * - Rule
      - Refused when
    * - ``primitive``
-     - the primitive is not ``pair``, ``mirror``, ``ring`` or ``abut``
+     - the primitive is not ``pair``, ``mirror``, ``caparray``, ``ring`` or
+       ``abut``
    * - ``option``
      - an option is unknown, missing, repeated or malformed
    * - ``name``
-     - the cell name is that of a leaf in the leaf folder, of a cell already
-       loaded in Magic or on Magic's search path (the PDK libraries), or, for
-       a ring or an array, of a cell it holds
+     - the cell name is that of a leaf in the leaf folder, of a model,
+       subcircuit or cell of the PDK, of a cell already loaded in Magic or on
+       Magic's search path, of a tile whose views exist in the output folder,
+       or, for a ring or an array, of a cell it holds
+   * - ``kit``
+     - ``PDK_ROOT`` is not set, or the PDK's names cannot be read
    * - ``leaf``
      - the leaf folder does not exist, the leaf, its dummy or ``ptap_strip``
        is missing from it, the leaf name does not give its size, or an

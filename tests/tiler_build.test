@@ -9,9 +9,12 @@ close [file tempfile scratch]
 file delete $scratch
 file mkdir $scratch
 
-# build one tiling call into its own folder: {exit-code refusal files}
-proc build {case} {
-    set outdir [file join $::scratch $case]
+# build one tiling call into its own folder, or into a given one: {exit-code refusal files}
+proc build {case {folder ""}} {
+    if {$folder eq ""} {
+        set folder $case
+    }
+    set outdir [file join $::scratch $folder]
     file mkdir $outdir
     set code 0
     if {[catch {exec {*}$::magic tiler/build.tcl tests/cases/tile_$case.tcl $outdir 2>@1} output options]} {
@@ -130,7 +133,90 @@ test tiler-build-16.1 {a built tile names its leaves and the tiles it holds from
 
 test tiler-build-21 {a pair named after a kit cell on magic's search path is refused} -body {
     build name_kit
-} -match glob -result {1 {tile pair: name: -name sky130_fd_sc_hd__inv_1 is a cell in */sky130_fd_sc_hd/mag on magic's search path} {}}
+} -result [list 1 "tile pair: name: -name sky130_fd_sc_hd__inv_1 is the kit's sky130_fd_sc_hd__inv_1, a cell in $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag" {}]
+
+# a kit model has no layout cell on magic's search path, so only the kit's names catch it
+test tiler-build-24 {a mirror named after the kit's nfet model is refused, and nothing is written} -body {
+    build name_model
+} -match glob -result {1 {tile mirror: name: -name sky130_fd_pr__nfet_01v8 is the kit's sky130_fd_pr__nfet_01v8, a .subckt in */libs.tech/combined/*} {}}
+
+test tiler-build-25 {a ring named after the kit's pfet model is refused, and nothing is written} -body {
+    build ring_name_model
+} -match glob -result {1 {tile ring: name: -name sky130_fd_pr__pfet_01v8 is the kit's sky130_fd_pr__pfet_01v8, a .subckt in */libs.tech/combined/*} {}}
+
+test tiler-build-26 {an abutment array named after the kit's mim capacitor is refused, and nothing is written} -body {
+    build abut_name_model
+} -match glob -result {1 {tile abut: name: -name sky130_fd_pr__cap_mim_m3_1 is the kit's sky130_fd_pr__cap_mim_m3_1, a .subckt in */libs.tech/combined/*} {}}
+
+# views of a tile built earlier in the output folder
+proc seed {folder files} {
+    set outdir [file join $::scratch $folder]
+    file mkdir $outdir
+    foreach {file source} $files {
+        file copy $source [file join $outdir $file]
+    }
+}
+
+proc contents {folder} {
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory [file join $::scratch $folder] *]] {
+        set channel [open $path rb]
+        lappend found [file tail $path] [file mtime $path] [read $channel]
+        close $channel
+    }
+    return $found
+}
+
+test tiler-build-27 {a pair named after a tile built in the output folder is refused, and its views are kept} -setup {
+    seed built_all [concat {*}[lmap view {mag gds lef spice rules.txt} {list diffpair.$view build/tiles/diffpair.$view}]]
+    set before [contents built_all]
+} -body {
+    list {*}[build name_built built_all] [expr {[contents built_all] eq $before}]
+} -result [list 1 "tile pair: name: -name diffpair is built already, diffpair.gds, diffpair.lef, diffpair.mag, diffpair.rules.txt, diffpair.spice in [file join $scratch built_all]" {diffpair.gds diffpair.lef diffpair.mag diffpair.rules.txt diffpair.spice} 1]
+
+test tiler-build-28 {one view of the name is enough to refuse it} -setup {
+    seed built_one {diffpair.rules.txt build/tiles/diffpair.rules.txt}
+    set before [contents built_one]
+} -body {
+    list {*}[build name_built built_one] [expr {[contents built_one] eq $before}]
+} -result [list 1 "tile pair: name: -name diffpair is built already, diffpair.rules.txt in [file join $scratch built_one]" diffpair.rules.txt 1]
+
+test tiler-build-29 {a view of the name in other case is refused, as SPICE reads both as one} -setup {
+    seed built_case {Diffpair.spice build/tiles/diffpair.spice}
+} -body {
+    build name_built built_case
+} -result [list 1 "tile pair: name: -name diffpair is built already, Diffpair.spice in [file join $scratch built_case]" Diffpair.spice]
+
+test tiler-build-30 {views of other names and other files of the name do not stop a build} -setup {
+    seed built_other {diffpair_abut.mag build/tiles/diffpair_abut.mag diffpair.log build/log/diffpair.log}
+} -body {
+    build name_built built_other
+} -result {0 {} {diffpair.gds diffpair.lef diffpair.log diffpair.mag diffpair.rules.txt diffpair.spice diffpair_abut.mag}}
+
+test tiler-build-31 {a ring named after a built tile is refused, and nothing is written} -setup {
+    seed built_ring {ring_unit.lef build/tiles/diffpair.lef}
+} -body {
+    build ring_unit built_ring
+} -result [list 1 "tile ring: name: -name ring_unit is built already, ring_unit.lef in [file join $scratch built_ring]" ring_unit.lef]
+
+test tiler-build-32 {an abutment array named after a built tile is refused, and nothing is written} -setup {
+    seed built_abut {diffpair.mag build/tiles/diffpair.mag diffpair.spice build/tiles/diffpair.spice abut_built.gds build/tiles/diffpair_abut.gds}
+} -body {
+    build abut_built built_abut
+} -result [list 1 "tile abut: name: -name abut_built is built already, abut_built.gds in [file join $scratch built_abut]" {abut_built.gds diffpair.mag diffpair.spice}]
+
+test tiler-build-33 {a capacitor array named after a built tile is refused, and nothing is written} -setup {
+    seed built_caparray {caparray_built.mag build/tiles/caparray.mag}
+} -body {
+    build caparray_built built_caparray
+} -result [list 1 "tile caparray: name: -name caparray_built is built already, caparray_built.mag in [file join $scratch built_caparray]" caparray_built.mag]
+
+test tiler-build-34 {make removes the views of a tile before it rebuilds the tile} -body {
+    set lines [split [exec make -n -W tiles/diffpair.tcl build/tiles/diffpair.mag] \n]
+    set removed [lsearch -regexp $lines {^rm -f build/tiles/diffpair\.mag build/tiles/diffpair\.gds build/tiles/diffpair\.lef build/tiles/diffpair\.spice build/tiles/diffpair\.rules\.txt$}]
+    set built [lsearch -regexp $lines {^magic .* tiler/build\.tcl tiles/diffpair\.tcl build/tiles }]
+    list [expr {$removed >= 0}] [expr {$built > $removed}]
+} -result {1 1}
 
 test tiler-build-22 {a second call may not take leaves from another folder than the first} -setup {
     set copy [file join $scratch leafcopy2]

@@ -149,6 +149,21 @@ test cap-leaf-5 {a cell named after a leaf is refused} -body {
     refusal {::tiler::plan_caparray -name mim_unit_6 -leaf mim_unit_6 -groups {A 8 B 8} -dummyring 1 -leafdir $::leafdir}
 } -match glob -result {tile caparray: name: -name mim_unit_6 is a leaf in *}
 
+test cap-leaf-6 {an array named after the kit's mim capacitor is refused, in either case} -body {
+    lmap name {sky130_fd_pr__cap_mim_m3_1 SKY130_FD_PR__CAP_MIM_M3_1} {
+        refusal {::tiler::plan_caparray -name $name -leaf mim_unit_6 -groups {A 8 B 8} -dummyring 1 -leafdir $::leafdir}
+    }
+} -match glob -result {{tile caparray: name: -name sky130_fd_pr__cap_mim_m3_1 is the kit's sky130_fd_pr__cap_mim_m3_1, a .subckt in *} {tile caparray: name: -name SKY130_FD_PR__CAP_MIM_M3_1 is the kit's sky130_fd_pr__cap_mim_m3_1, a .subckt in *}}
+
+test cap-leaf-7 {without PDK_ROOT the call fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    refusal {plan {A 8 B 8}}
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result {tile caparray: kit: PDK_ROOT is not set, so the kit's model and cell names cannot be read}
+
 # given patterns
 test cap-given-1 {centroids two pitches apart are refused} -body {
     refusal {plan {A 8 B 8} -pattern {AABBAABB AABBAABB}}

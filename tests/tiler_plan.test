@@ -177,6 +177,96 @@ test name-7 {ring names are checked the same way} -body {
     list [refusal {::tiler::check_name ring ptap_strip $leafdir}] [refusal {::tiler::check_name ring ring_unit $leafdir}]
 } -result [list "tile ring: name: -name ptap_strip is a leaf in $leafdir" accepted]
 
+# cell name against the kit's models and cells
+set kit [file join $env(PDK_ROOT) sky130A]
+set made [file join $root tests cases kit_names]
+
+proc plan_named {name} {
+    ::tiler::plan pair -name $name -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -leafdir $::leafdir
+}
+
+proc with_kit {folder script} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $folder
+    try {
+        uplevel 1 [list refusal $script]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+test kit-1 {a mirror named after the kit's nfet model is refused} -body {
+    refusal {::tiler::plan mirror -name sky130_fd_pr__nfet_01v8 -leaf nfet_unit_w2_l05 -ratio {4 36} -pattern auto -leafdir $leafdir}
+} -match glob -result "tile mirror: name: -name sky130_fd_pr__nfet_01v8 is the kit's sky130_fd_pr__nfet_01v8, a .subckt in $kit/libs.tech/combined/*"
+test kit-2 {the kit's name in other case is refused, and the message gives the kit's spelling} -body {
+    list [refusal {::tiler::plan mirror -name SKY130_FD_PR__NFET_01V8 -leaf nfet_unit_w2_l05 -ratio {4 36} -pattern auto -leafdir $leafdir}] \
+        [refusal {plan_named Sky130_fd_pr__Cap_mim_m3_1}]
+} -match glob -result [list "tile mirror: name: -name SKY130_FD_PR__NFET_01V8 is the kit's sky130_fd_pr__nfet_01v8, a .subckt in *" \
+    "tile pair: name: -name Sky130_fd_pr__Cap_mim_m3_1 is the kit's sky130_fd_pr__cap_mim_m3_1, a .subckt in *"]
+test kit-3 {a name given only by a .model line is refused} -body {
+    refusal {plan_named diodeint}
+} -match glob -result "tile pair: name: -name diodeint is the kit's diodeint, a .model in $kit/libs.tech/combined/*"
+test kit-4 {a cell of the kit's magic library is refused, in either case} -body {
+    list [refusal {plan_named sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield}] \
+        [refusal {plan_named SKY130_FD_PR__CAP_VPP_02P4X04P6_M1M2_NOSHIELD}]
+} -result [list "tile pair: name: -name sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield is the kit's sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield, a cell in $kit/libs.ref/sky130_fd_pr/mag" \
+    "tile pair: name: -name SKY130_FD_PR__CAP_VPP_02P4X04P6_M1M2_NOSHIELD is the kit's sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield, a cell in $kit/libs.ref/sky130_fd_pr/mag"]
+test kit-5 {a standard cell of the kit is refused} -body {
+    refusal {plan_named sky130_fd_sc_hd__inv_1}
+} -result "tile pair: name: -name sky130_fd_sc_hd__inv_1 is the kit's sky130_fd_sc_hd__inv_1, a cell in $kit/libs.ref/sky130_fd_sc_hd/mag"
+test kit-6 {names one part off a kit name are accepted} -body {
+    lmap name {sky130_fd_pr__nfet_01v8_tile sky130_fd_pr__nfet_01v sky130_fd_pr__cap_vpp_02p4x04p6_m1m2 mirror9} {
+        dict get [::tiler::plan mirror -name $name -leaf nfet_unit_w2_l05 -ratio {4 36} -pattern auto -leafdir $leafdir] name
+    }
+} -result {sky130_fd_pr__nfet_01v8_tile sky130_fd_pr__nfet_01v sky130_fd_pr__cap_vpp_02p4x04p6_m1m2 mirror9}
+test kit-7 {a leaf name is still refused as a leaf} -body {
+    refusal {plan_named ptap_strip}
+} -result "tile pair: name: -name ptap_strip is a leaf in $leafdir"
+test kit-8 {without PDK_ROOT the call fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    list [refusal {plan_named fresh_pair}] [refusal {::tiler::check_name ring fresh_ring $leafdir}]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result {{tile pair: kit: PDK_ROOT is not set, so the kit's model and cell names cannot be read} {tile ring: kit: PDK_ROOT is not set, so the kit's model and cell names cannot be read}}
+test kit-9 {an empty PDK_ROOT fails} -body {
+    with_kit "" {plan_named fresh_pair}
+} -result {tile pair: kit: PDK_ROOT is not set, so the kit's model and cell names cannot be read}
+test kit-10 {a PDK_ROOT without the kit fails} -body {
+    with_kit [file join $scratch nokit] {plan_named fresh_pair}
+} -result "tile pair: kit: [file join $scratch nokit sky130A libs.tech combined] is not a folder"
+test kit-11 {indented directives in either case, and cells of mag and maglef, are read} -body {
+    lmap name {indented_device TABBED_MODEL made_cell abstract_cell commented_device modelled_word fresh_pair} {
+        with_kit [file join $made indented] {plan_named $name}
+    }
+} -result [list \
+    "tile pair: name: -name indented_device is the kit's Indented_Device, a .subckt in $made/indented/sky130A/libs.tech/combined/models/devices.spice" \
+    "tile pair: name: -name TABBED_MODEL is the kit's tabbed_model, a .model in $made/indented/sky130A/libs.tech/combined/models/devices.spice" \
+    "tile pair: name: -name made_cell is the kit's made_cell, a cell in $made/indented/sky130A/libs.ref/made_lib/mag" \
+    "tile pair: name: -name abstract_cell is the kit's Abstract_Cell, a cell in $made/indented/sky130A/libs.ref/made_lib/maglef" \
+    accepted accepted accepted]
+test kit-12 {a library whose only directive is in a comment fails} -body {
+    with_kit [file join $made no_models] {plan_named fresh_pair}
+} -result "tile pair: kit: no .subckt or .model line is found under $made/no_models/sky130A/libs.tech/combined"
+test kit-13 {a subcircuit line without a name fails} -body {
+    with_kit [file join $made unnamed] {plan_named fresh_pair}
+} -result "tile pair: kit: $made/unnamed/sky130A/libs.tech/combined/models.spice has a line \".subckt\" without a name"
+test kit-14 {a kit without magic libraries fails} -body {
+    with_kit [file join $made no_cells] {plan_named fresh_pair}
+} -result "tile pair: kit: no cell is found in a mag or maglef folder of $made/no_cells/sky130A/libs.ref"
+test kit-15 {a magic library folder without cells fails} -body {
+    with_kit [file join $made empty_mag] {plan_named fresh_pair}
+} -result "tile pair: kit: no cell is found in a mag or maglef folder of $made/empty_mag/sky130A/libs.ref"
+test kit-16 {the names are read once a session, so a kit removed after the first call still answers} -setup {
+    set copy [file join $scratch copied_kit]
+    file copy [file join $made indented] $copy
+} -body {
+    set first [with_kit $copy {plan_named made_cell}]
+    file delete -force $copy
+    list [expr {$first eq [with_kit $copy {plan_named made_cell}]}] [string match "*is the kit's made_cell*" $first]
+} -result {1 1}
+
 # size decoding
 test size-1 {l015 and w2p5} -body {
     set result [::tiler::plan pair -name diffpair -leaf nfet_unit_w2p5_l015 -units 4 -pattern {ABBA BAAB} -leafdir $leafdir]
@@ -425,6 +515,8 @@ test write-1 {plan opens and writes nothing, passing or refused} -setup {
     proc record {command args} {
         lappend ::opened $command
     }
+    # the kit's names are read on the first call of a session
+    ::tiler::kit_names pair
     trace add execution open enter record
     set before [tree $scratch]
 } -body {

@@ -205,6 +205,7 @@ proc ::tiler::tile_abut {args} {
     }
     check_name abut $name $leafdir
     check_loaded abut $name
+    check_built abut $name
 
     # cell of each instance, instance i in column i % C of row i / C, row 0 at the top
     set placed {}

@@ -474,6 +474,7 @@ proc ::tiler::tile_caparray {args} {
     set plan [plan_caparray {*}$args]
     set name [dict get $plan name]
     check_loaded caparray $name
+    check_built caparray $name
     set leaves [list [dict get $plan leaf] {*}[lsort -unique [dict values [dict get $plan ring_leaves]]]]
     check_leaves caparray [dict create leafdir [dict get $plan leafdir] leaf [dict get $plan leaf] \
         dummy [lindex $leaves end] strip ptap_strip]

@@ -29,6 +29,7 @@ namespace eval ::tiler {
     }
     variable planning pair
     variable auto_limit 20000
+    variable kit_names {}
 }
 
 proc ::tiler::refuse {rule text {primitive ""}} {
@@ -39,11 +40,93 @@ proc ::tiler::refuse {rule text {primitive ""}} {
     return -code error -errorcode [list TILER $rule] "tile $primitive: $rule: $text"
 }
 
-# a cell named after a leaf would be placed inside itself
+# a cell named after a leaf would be placed inside itself, and one named after a kit
+# model or cell would stand in for the kit's own in every netlist and layout that reads both
 proc ::tiler::check_name {primitive name dir} {
     if {[file isfile [file join $dir $name.mag]]} {
         refuse name "-name $name is a leaf in $dir" $primitive
     }
+    set names [kit_names $primitive]
+    set key [string tolower $name]
+    if {[dict exists $names $key]} {
+        lassign [dict get $names $key] spelled source
+        refuse name "-name $name is the kit's $spelled, $source" $primitive
+    }
+}
+
+# every .subckt and .model name of the kit's combined models and every cell of its magic
+# libraries, with its spelling and source, keyed in lower case because SPICE ignores case.
+# the folders hold about 3 MB, so they are read once a session.
+proc ::tiler::kit_names {primitive} {
+    variable kit_names
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        refuse kit "PDK_ROOT is not set, so the kit's model and cell names cannot be read" $primitive
+    }
+    set kit [file join $env(PDK_ROOT) sky130A]
+    if {[dict exists $kit_names $kit]} {
+        return [dict get $kit_names $kit]
+    }
+
+    # models and subcircuits
+    set combined [file join $kit libs.tech combined]
+    if {![file isdirectory $combined]} {
+        refuse kit "$combined is not a folder" $primitive
+    }
+    set names {}
+    set found 0
+    foreach path [lsort [files_under $combined]] {
+        if {[catch {open $path} channel]} {
+            refuse kit "$path cannot be read: $channel" $primitive
+        }
+        fconfigure $channel -encoding iso8859-1
+        set text [read $channel]
+        close $channel
+        foreach {line kind name} [regexp -all -inline -line -nocase {^[ \t]*\.(subckt|model)(?=[ \t]|$)[ \t]*(\S*)} $text] {
+            if {$name eq ""} {
+                refuse kit "$path has a line \"[string trim $line]\" without a name" $primitive
+            }
+            set key [string tolower $name]
+            if {![dict exists $names $key]} {
+                dict set names $key [list $name "a .[string tolower $kind] in $path"]
+            }
+            incr found
+        }
+    }
+    if {$found == 0} {
+        refuse kit "no .subckt or .model line is found under $combined" $primitive
+    }
+
+    # magic cells
+    set reference [file join $kit libs.ref]
+    set folders [lsort [glob -nocomplain -types d -directory $reference */mag */maglef]]
+    set found 0
+    foreach folder $folders {
+        if {![file readable $folder]} {
+            refuse kit "$folder cannot be read" $primitive
+        }
+        foreach path [lsort [glob -nocomplain -types f -directory $folder *.mag]] {
+            set cell [file rootname [file tail $path]]
+            set key [string tolower $cell]
+            if {![dict exists $names $key]} {
+                dict set names $key [list $cell "a cell in $folder"]
+            }
+            incr found
+        }
+    }
+    if {$found == 0} {
+        refuse kit "no cell is found in a mag or maglef folder of $reference" $primitive
+    }
+    dict set kit_names $kit $names
+    return $names
+}
+
+proc ::tiler::files_under {folder} {
+    set found [glob -nocomplain -types f -directory $folder *]
+    foreach child [glob -nocomplain -types d -directory $folder *] {
+        lappend found {*}[files_under $child]
+    }
+    return $found
 }
 
 # size token of a leaf name, "" when garbled

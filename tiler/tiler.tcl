@@ -36,6 +36,24 @@ proc ::tiler::check_loaded {primitive name} {
     }
 }
 
+# views built earlier in the output folder would be replaced without a word, so make
+# removes a tile's own views before it rebuilds the tile. case is ignored, as in SPICE.
+proc ::tiler::check_built {primitive name} {
+    variable outdir
+    set found {}
+    foreach path [lsort [glob -nocomplain -types f -directory $outdir *]] {
+        set file [file tail $path]
+        foreach view {.mag .gds .lef .spice .rules.txt} {
+            if {[string equal -nocase $name$view $file]} {
+                lappend found $file
+            }
+        }
+    }
+    if {[llength $found]} {
+        refuse name "-name $name is built already, [join $found {, }] in $outdir" $primitive
+    }
+}
+
 # a leaf read by an earlier call is not read again, so it must come from the same folder
 proc ::tiler::check_leaves {primitive plan} {
     set folder [file normalize [dict get $plan leafdir]]
@@ -123,6 +141,7 @@ proc ::tiler::tile_array {primitive args} {
     set plan [plan $primitive {*}$args]
     set name [dict get $plan name]
     check_loaded $primitive $name
+    check_built $primitive $name
     check_leaves $primitive $plan
 
     start_cell $name [dict get $plan leafdir]
@@ -159,6 +178,7 @@ proc ::tiler::tile_ring {args} {
     }
     check_name ring $name $leafdir
     check_loaded ring $name
+    check_built ring $name
 
     # the ring must suit every device of the cell, found in its layout files
     variable device_types

@@ -1,0 +1,2 @@
+* made-up library without magic cells
+.model made_model nmos

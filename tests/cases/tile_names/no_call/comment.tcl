@@ -1,0 +1,1 @@
+# a tile file with its call left out

@@ -1,0 +1,1 @@
+tile pair -leaf nfet_unit_w2_l05 -units 4 -pattern {ABBA BAAB} -name

@@ -1,0 +1,1 @@
+source tiles/diffpair.tcl
