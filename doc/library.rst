@@ -541,10 +541,17 @@ when any rule fails.
    * - dummies
      - Devices are grouped into runs that share one diffusion, found where
        the diffusion covers the gap between two gates of a row. Every run
-       that holds a claimed unit must have at least three devices and end on
-       each side with a device whose gate is on the body net, whose outer
-       column is on the body net and whose other column is a column of its
-       neighbour.
+       that holds a claimed unit must have at least three devices and end
+       on each side with a claimed dummy, whose gate and outer column are
+       on the body net and whose other column is a column of its
+       neighbour. The end gate must also end the diffusion: what continues
+       past its outer edge, with gate shapes counted as diffusion, may be
+       no longer than the column that it shares with its neighbour, so an
+       erased or partly erased gate fails even when the extracted circuit
+       looks right. The outer column is found by position, placing the
+       column nets from left to right along the run, and a run whose nets
+       cannot be placed in one way fails. A dummy claim that lies on no
+       gate fails.
    * - centroid
      - Units are classed by gate net and the unordered pair of diffusion
        nets. The array is split at the centre of the units' gate shapes.
