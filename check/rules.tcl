@@ -44,23 +44,28 @@ proc ::invariants::mark_devices {devices claims} {
     return $marked
 }
 
-# true when the diffusion covers the horizontal segment x1..x2 at height y
-proc ::invariants::diffusion_covers {layers y x1 x2} {
-    variable diffusion_layers
+# x spans of the rectangles of the named layers that reach height y
+proc ::invariants::spans_at {layers names y} {
     set spans {}
-    foreach layer $diffusion_layers {
+    foreach layer $names {
         if {![dict exists $layers $layer]} {
             continue
         }
         foreach rect [dict get $layers $layer] {
-            lassign $rect rx1 ry1 rx2 ry2
-            if {$y >= $ry1 && $y <= $ry2} {
-                lappend spans [list $rx1 $rx2]
+            lassign $rect x1 y1 x2 y2
+            if {$y >= $y1 && $y <= $y2} {
+                lappend spans [list $x1 $x2]
             }
         }
     }
+    return $spans
+}
+
+# true when the diffusion covers the horizontal segment x1..x2 at height y
+proc ::invariants::diffusion_covers {layers y x1 x2} {
+    variable diffusion_layers
     set reach $x1
-    foreach span [lsort -integer -index 0 $spans] {
+    foreach span [lsort -integer -index 0 [spans_at $layers $diffusion_layers $y]] {
         lassign $span from to
         if {$from > $reach} {
             break
@@ -103,18 +108,7 @@ proc ::invariants::runs {devices layers} {
 # layers count as diffusion, so an erased or partial gate does not end the column
 proc ::invariants::diffusion_end {layers y x direction} {
     variable diffusion_layers
-    set spans {}
-    foreach layer [list {*}$diffusion_layers nmos pmos] {
-        if {![dict exists $layers $layer]} {
-            continue
-        }
-        foreach rect [dict get $layers $layer] {
-            lassign $rect rx1 ry1 rx2 ry2
-            if {$y >= $ry1 && $y <= $ry2} {
-                lappend spans [list $rx1 $rx2]
-            }
-        }
-    }
+    set spans [spans_at $layers [list {*}$diffusion_layers nmos pmos] $y]
     set reach $x
     set moved 1
     while {$moved} {
