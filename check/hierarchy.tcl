@@ -4,49 +4,6 @@ namespace eval ::invariants {
     variable identity {1 0 0 0 1 0}
 }
 
-# instances and boundary of one saved cell in internal units:
-# {uses {{cell CELL id ID transform {a b c d e f}} ...} boundary {x1 y1 x2 y2} or {}}
-proc ::invariants::read_uses {path} {
-    set lines [split [read_text $path layout] \n]
-    if {[lindex $lines 0] ne "magic"} {
-        error "$path is not a Magic layout"
-    }
-    set scale [expr {"magscale 1 2" in $lines ? 1 : 2}]
-    set uses {}
-    set boundary {}
-    set use {}
-    set number 0
-    foreach line [concat $lines [list "<< end of uses >>"]] {
-        incr number
-        set where "$path line $number"
-        if {[regexp {^use (\S+) +(\S+)} $line -> cell id] || [string match "<< *" $line]} {
-            if {[llength $use]} {
-                if {![dict exists $use transform]} {
-                    error "$where: the instance [dict get $use id] has no transform"
-                }
-                lappend uses $use
-                set use {}
-            }
-            if {[string match "use *" $line]} {
-                set use [dict create cell $cell id $id]
-            }
-        } elseif {[string match "transform *" $line]} {
-            set values [lrange $line 1 end]
-            if {[llength $use] == 0 || [llength $values] != 6 ||
-                    [llength [lsearch -all -not -regexp $values {^-?[0-9]+$}]]} {
-                error "$where: cannot read the transform \"$line\""
-            }
-            lassign [lmap value $values {scan $value %d}] a b c d e f
-            dict set use transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
-        } elseif {[string match "array *" $line]} {
-            error "$where: the arrayed instance [dict get $use id] cannot be followed"
-        } elseif {[regexp {^string FIXED_BBOX (.*)$} $line -> values]} {
-            set boundary [lmap value [checked_rect $values $where] {expr {$value * $scale}}]
-        }
-    }
-    dict create uses $uses boundary $boundary
-}
-
 # transform of the child in the parent's frame followed by the parent's own
 proc ::invariants::compose {parent child} {
     lassign $parent pa pb pc pd pe pf
@@ -73,13 +30,17 @@ proc ::invariants::instances {top resolve} {
     variable identity
     set found [list [dict create path "" cell $top transform $identity]]
     set pending [list [list "" $top $identity {}]]
+    set uses {}
     while {[llength $pending]} {
         set pending [lassign $pending entry]
         lassign $entry path cell transform above
         if {$cell in $above} {
             error "cell $cell contains itself through [join [concat $above $cell] { > }]"
         }
-        foreach use [dict get [read_uses [{*}$resolve $cell]] uses] {
+        if {![dict exists $uses $cell]} {
+            dict set uses $cell [dict get [read_mag [{*}$resolve $cell] 0] uses]
+        }
+        foreach use [dict get $uses $cell] {
             set child_path [string trimleft $path/[dict get $use id] /]
             set child_transform [compose $transform [dict get $use transform]]
             lappend found [dict create path $child_path cell [dict get $use cell] transform $child_transform]
@@ -97,8 +58,7 @@ proc ::invariants::tiles {top resolve} {
     foreach instance [instances $top $resolve] {
         set cell [dict get $instance cell]
         if {![dict exists $cells $cell]} {
-            set file [{*}$resolve $cell]
-            dict set cells $cell [dict merge [read_mag $file 0] [read_uses $file]]
+            dict set cells $cell [read_mag [{*}$resolve $cell] 0]
         }
         set transform [dict get $instance transform]
         set labels [lmap label [dict get $cells $cell labels] {

@@ -14,7 +14,7 @@ namespace eval ::invariants {
         caparray {dummies centroid ring symmetry}
     }
     variable not_applicable {
-        abut "an array of abutted tiles, each of which is checked as its own tile"
+        abut "an array of abutted tiles, each of which is checked in place below"
     }
     variable leafdir leaf
 }

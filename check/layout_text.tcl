@@ -28,9 +28,10 @@ proc ::invariants::checked_rect {values where} {
     return $values
 }
 
-# {layers {layer {rect ...}} labels {{layer x1 y1 x2 y2 text} ...}} in internal units;
-# a file without "magscale 1 2" is in lambda, two internal units each, and a flat
-# layout must hold no cell instance
+# {layers {layer {rect ...}} labels {{layer x1 y1 x2 y2 text} ...} uses {{cell CELL id ID
+# transform {a b c d e f}} ...} boundary {x1 y1 x2 y2}} in internal units, the boundary
+# empty without a FIXED_BBOX; a file without "magscale 1 2" is in lambda, two internal
+# units each, and a flat layout must hold no cell instance
 proc ::invariants::read_mag {path {flat 1}} {
     set lines [split [read_text $path layout] \n]
     if {[lindex $lines 0] ne "magic"} {
@@ -42,11 +43,24 @@ proc ::invariants::read_mag {path {flat 1}} {
     }
     set layers {}
     set labels {}
+    set uses {}
+    set use {}
+    set boundary {}
     set layer ""
     set number 0
     foreach line $lines {
         incr number
         set where "$path line $number"
+
+        # an instance runs from its use line to the next use or section
+        if {[llength $use] && ([string match "use *" $line] || [string match "<< *" $line])} {
+            if {![dict exists $use transform]} {
+                error "$where: the instance [dict get $use id] has no transform"
+            }
+            lappend uses $use
+            set use {}
+        }
+
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
@@ -65,14 +79,32 @@ proc ::invariants::read_mag {path {flat 1}} {
             lappend labels [list $on {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}] $text]
         } elseif {[string match "*label *" $line]} {
             error "$where: cannot read the label \"$line\""
-        } elseif {$flat && [string match "use *" $line]} {
-            error "$where: a cell instance in a layout read as flat"
+        } elseif {[string match "use *" $line]} {
+            if {$flat} {
+                error "$where: a cell instance in a layout read as flat"
+            }
+            if {![regexp {^use (\S+) +(\S+)} $line -> cell id]} {
+                error "$where: cannot read the instance \"$line\""
+            }
+            set use [dict create cell $cell id $id]
+        } elseif {[string match "transform *" $line]} {
+            set values [lrange $line 1 end]
+            if {[llength $use] == 0 || [llength $values] != 6 ||
+                    [llength [lsearch -all -not -regexp $values {^-?[0-9]+$}]]} {
+                error "$where: cannot read the transform \"$line\""
+            }
+            lassign [lmap value $values {scan $value %d}] a b c d e f
+            dict set use transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+        } elseif {[string match "array *" $line]} {
+            error "$where: the arrayed instance [dict get $use id] cannot be followed"
+        } elseif {[regexp {^string FIXED_BBOX (.*)$} $line -> values]} {
+            set boundary [lmap value [checked_rect $values $where] {expr {$value * $scale}}]
         }
     }
     if {"<< end >>" ni $lines} {
         error "$path has no end line"
     }
-    dict create layers $layers labels $labels
+    dict create layers $layers labels $labels uses $uses boundary $boundary
 }
 
 # devices of a flat extraction: {name model x y gate body terms} with terms the

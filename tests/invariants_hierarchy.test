@@ -41,16 +41,20 @@ test hierarchy-3 {a cell that holds itself fails} -body {
 } -returnCodes error -result {cell loop_a contains itself through loop_a > loop_b > loop_a}
 
 test hierarchy-4 {an instance without a transform fails} -body {
-    ::invariants::read_uses tests/cases/hierarchy/no_transform.mag
+    ::invariants::read_mag tests/cases/hierarchy/no_transform.mag 0
 } -returnCodes error -match glob -result {*no_transform.mag line 8: the instance child_0 has no transform}
 
 test hierarchy-5 {a garbled transform fails} -body {
-    ::invariants::read_uses tests/cases/hierarchy/garbled_transform.mag
+    ::invariants::read_mag tests/cases/hierarchy/garbled_transform.mag 0
 } -returnCodes error -match glob -result {*line 7: cannot read the transform "transform 1 0 x 0 1 0"}
 
 test hierarchy-6 {an arrayed instance fails} -body {
-    ::invariants::read_uses tests/cases/hierarchy/arrayed.mag
+    ::invariants::read_mag tests/cases/hierarchy/arrayed.mag 0
 } -returnCodes error -match glob -result {*line 6: the arrayed instance child_0 cannot be followed}
+
+test hierarchy-6.1 {a use line without an instance id fails} -body {
+    ::invariants::read_mag tests/cases/hierarchy/garbled_use.mag 0
+} -returnCodes error -match glob -result {*line 5: cannot read the instance "use child"}
 
 test hierarchy-7 {a tile without a boundary below the top fails} -body {
     ::invariants::tiles no_boundary resolve
