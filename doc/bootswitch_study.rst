@@ -927,6 +927,13 @@ drives them so:
        ramp of 2.5 ns)
    * - keep-out
      - no step starts within 0.5 ns after the falling edge of ``clk``
+   * - clock
+     - 10 MS/s, high (track) for 50 % of the period, as every bench
+       drives it
+
+A shorter track phase fails the on-resistance row at ss_hot, because
+``bot`` rises slowly through ``MB``, and a track phase held for
+microseconds fails it at ff_hot, where the boosted gate droops.
 
 The switch is off (``gate`` under ``in`` + 0.4 V) 0.39 to 0.42 ns after the
 50 % point of the falling clock edge at ff_hot, 0.50 to 0.51 ns at ff_cold,
@@ -1143,7 +1150,10 @@ Open points
 
 The stress rows miss on the schematic under the stated input drive, from
 steps late in track and, at ss with 1.89 V and -40 C, from a step at the end
-of the keep-out. The four attempts above show that a mend must change how the
+of the keep-out. A power-down of ``vdd`` while the inputs stay driven also
+exceeds the limit, because ``gate`` keeps its boosted charge as ``vdd`` falls
+(gate to source of ``MC``).
+The four attempts above show that a mend must change how the
 switch turns off, and the next schematic change must be measured with the
 whole stress bench at the nine conditions. With steps only in hold the
 schematic met the rows with 10 mV to spare, which is of the size of the

@@ -496,6 +496,13 @@ pending list.
      - minor
      - Applies to the follower only.
      - None needed.
+   * - D1
+     - Track shorter than half the period, or held for microseconds, fails
+       the on-resistance row; a ``vdd`` power-down with inputs driven
+       exceeds the stress limit.
+     - serious
+     - Clock stated in the input drive; stress miss listed.
+     - Pending: bootswitch:spec:stress_max/schematic.
 
 A row leaves the pending list when its test or run passes in CI, and a
 binding row that has passed once fails CI if it is missed again. A

@@ -21,6 +21,9 @@ Every figure of the block holds for inputs driven as below, and every bench driv
 | source | a voltage source through 50 ohm on each input |
 | step edge | full-scale steps no faster than 2 ns from 10 to 90 % (a linear ramp of 2.5 ns) |
 | keep-out | no step starts within 0.5 ns after the falling edge of `clk` |
+| clock | 10 MS/s, high (track) for 50 % of the period, as every bench drives it |
+
+A shorter track phase fails the on-resistance row at ss_hot, because `bot` rises slowly through `MB`, and a track phase held for microseconds fails it at ff_hot, where the boosted gate droops.
 
 The switch is off 0.39 to 0.93 ns after the 50 % point of the falling clock edge (ff_hot to ss_cold), so the keep-out is no longer than the turn-off at every corner but ff_hot.
 
@@ -32,7 +35,7 @@ From `signoff run signoff/bootswitch.toml` at the five corners, and for the stre
 |---|---|---|---|
 | worst on-resistance | at most 200 ohm | 30.1 to 73.9 ohm | met on the schematic |
 | SFDR, input at 31/64 of 10 MS/s, 1.6 Vpp a side | at least 60 dB | 91.5 to 94.9 dB | met on the schematic |
-| largest terminal-pair voltage | at most 1.95 V | 2.12 to 2.52 V | missed: input steps late in track |
+| largest terminal-pair voltage | at most 1.95 V | 2.12 to 2.52 V | missed: input steps late in track, and a power-down of `vdd` with the inputs driven |
 | largest terminal-pair voltage, ss at 1.89 V | at most 1.95 V | 2.28 V at -40 C, 2.66 V at 125 C | missed |
 | differential pedestal sigma, 40 samples | at most 0.5 mV | 0.025 to 0.082 mV | met on the schematic |
 | differential pedestal without mismatch | at most 0.5 mV | under 1e-6 mV | met on the schematic |
