@@ -497,9 +497,9 @@ pending list.
      - Applies to the follower only.
      - None needed.
    * - D1
-     - Track shorter than half the period, or held for microseconds, fails
-       the on-resistance row; a ``vdd`` power-down with inputs driven
-       exceeds the stress limit.
+     - A shorter track phase at ss_hot, or one held for microseconds at
+       ff_hot, can fail the on-resistance row; a ``vdd`` power-down with
+       inputs driven overstresses ``MC``.
      - serious
      - Clock stated in the input drive; stress miss listed.
      - Pending: bootswitch:spec:stress_max/schematic.
